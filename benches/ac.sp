@@ -1,0 +1,27 @@
+* darter_quad small-signal response, gain and cutoff
+.param rsel=1
+.include fixture.spice
+
+vsupply vdd 0 {vdd}
+ven en_drive 0 {vdd}
+vin vdiff 0 dc 0 ac 1
+
+* Hints for the operating point: the tuning loop and the common-mode loops have no other anchor.
+.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+
+.ac dec 40 1 2meg
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+run
+let response = db(v(outp) - v(outn))
+meas ac gain_db find response at=1
+meas ac peak_db max response from=1 to=2meg
+let edge = gain_db - 3
+meas ac f3db_hz when response=$&edge fall=1
+let peaking_db = peak_db - gain_db
+print peaking_db
+wrdata response response
+.endc
+.end

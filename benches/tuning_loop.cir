@@ -1,0 +1,18 @@
+* darter_quad tuning loop, opened at vc2 between tune_amp and the replica
+*loop tuning cell=tuning net=vc2 load=xrep:vc2
+*check tuning_span 0.08 0.5 v(xdut.vc2)-v(xdut.vc1)
+*check node1_cm -0.05 0.05 (v(xdut.n1p)+v(xdut.n1n))/2-v(vcm)
+*check node2_cm -0.05 0.05 (v(xdut.n2p)+v(xdut.n2n))/2-v(vcm)
+*check output_cm -0.05 0.05 (v(outp)+v(outn))/2-v(vcm)
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include fixture.spice
+
+vsupply vdd 0 {vdd}
+ven en_drive 0 {vdd}
+vin vdiff 0 dc 0
+
+* Hints for the operating point: the tuning loop and the common-mode loops have no other anchor.
+.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+.end

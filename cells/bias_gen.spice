@@ -1,0 +1,201 @@
+.subckt bias_gen vdd vss ibias en rsel vcm vbn vbp vbnr vbpr vbcn vbcp vbt rselb enb
+
+* ENABLE AND RANGE INVERTERS
+* A pfet_01v8_lvt held off with its gate on its source is at least 1 um long: at l=0.35 it leaks
+* about 0.2 uA at ff_hot.
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrsp rselb rsel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xrsn rselb rsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* REFERENCE DIODE
+* Three columns of a 4 x w=4 l=20 stack, so each such stack on vbn carries ibias/3.
+xra1 ibias ibias ra1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xra2 ra1 ibias ra2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xra3 ra2 ibias ra3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xra4 ra3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrb1 ibias ibias rb1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrb2 rb1 ibias rb2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrb3 rb2 ibias rb3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrb4 rb3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrc1 ibias ibias rc1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrc2 rc1 ibias rc2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrc3 rc2 ibias rc3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrc4 rc3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* vbn is a gate line, so a pass gate carries the diode voltage to it without error.
+xrpn ibias en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrpp ibias enb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* With en low the reference current is dumped to vss, so the diode is off too.
+xroff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* FIXED PMOS REFERENCE
+* Same sink and diode as the 20 kHz vbpr, so vbp and vbpr agree there.
+xbp1 vbp vbn bp1 vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbp2 bp1 vbn bp2 vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbp3 bp2 vbn bp3 vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbp4 bp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xbpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* RANGE-SCALED PMOS REFERENCE
+* The diode current is the same on both ranges and its width steps from two sections to five,
+* so the density steps by exactly 2.5 and the 2 kHz range keeps the settling speed of 20 kHz.
+xbprk1 vbpr vbn bprk1 vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbprk2 bprk1 vbn bprk2 vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbprk3 bprk2 vbn bprk3 vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbprk4 bprk3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.35 l=20 as=0.68 ad=0.68 ps=5.28 pd=5.28
+xbprd1 vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xbprd2 vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+* The section switches are 4 um long, so three of them leak under 1% of the diode current at ff_hot.
+xbprd3 bprd3 vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xbprs3 bprd3 rsel vbpr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbprd4 bprd4 vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xbprs4 bprd4 rsel vbpr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbprd5 bprd5 vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.73 ad=0.73 ps=5.58 pd=5.58
+xbprs5 bprd5 rsel vbpr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbproff vbpr en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* RANGE-SCALED NMOS REFERENCE
+* Same scheme: fixed current, two diode columns on the 20 kHz range and five on the 2 kHz range.
+xbnrp vbnr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=20 as=1.04 ad=1.04 ps=7.78 pd=7.78
+xbnra1 vbnr vbnr bnra1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnra2 bnra1 vbnr bnra2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnra3 bnra2 vbnr bnra3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnra4 bnra3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrb1 vbnr vbnr bnrb1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrb2 bnrb1 vbnr bnrb2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrb3 bnrb2 vbnr bnrb3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrb4 bnrb3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrcs vbnr rselb bnrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrc1 bnrc vbnr bnrc1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrc2 bnrc1 vbnr bnrc2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrc3 bnrc2 vbnr bnrc3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrc4 bnrc3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrds vbnr rselb bnrd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrd1 bnrd vbnr bnrd1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrd2 bnrd1 vbnr bnrd2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrd3 bnrd2 vbnr bnrd3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrd4 bnrd3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnres vbnr rselb bnre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnre1 bnre vbnr bnre1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnre2 bnre1 vbnr bnre2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnre3 bnre2 vbnr bnre3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnre4 bnre3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnroff vbnr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* TUNING CURRENT BIAS
+* Five units of the reference current source in tune_amp feed the vbt diode, so the ratio of the
+* two tuning currents is set by unit count at every corner.
+xbtu11 vbt vbp btu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu12 btu1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu21 vbt vbp btu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu22 btu2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu31 vbt vbp btu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu32 btu3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu41 vbt vbp btu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu42 btu4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu51 vbt vbp btu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbtu52 btu5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbt1 vbt vbt bt1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbt2 bt1 vbt bt2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbt3 bt2 vbt bt3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbt4 bt3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbtoff vbt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* COMMON-MODE REFERENCE
+* A long stack in strong inversion keeps vcm near 1.04 V at every corner.
+xcmp vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=20 as=2.61 ad=2.61 ps=18.6 pd=18.6
+xcm1 vcm vcm cm1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcm2 cm1 vcm cm2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcm3 cm2 vcm cm3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcm4 cm3 vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmoff vcm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* CASCODE BIASES
+xbcnp vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 as=1.02 ad=1.02 ps=7.58 pd=7.58
+xbcn1 vbcn vbcn bcn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcn2 bcn1 vbcn bcn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcn3 bcn2 vbcn bcn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcn4 bcn3 vbcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcnoff vbcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* A PMOS diode sets vbcp, so vdd - vbcp tracks the mirror's own source-gate voltage.
+* Its density steps with range like the mirror current: two columns, or five on 2 kHz.
+xbcpk1 vbcp vbn bcpk1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xbcpk2 bcpk1 vbn bcpk2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xbcpk3 bcpk2 vbn bcpk3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xbcpk4 bcpk3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xbcpa1 vbcp vbcp bcpa1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpa2 bcpa1 vbcp bcpa2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpa3 bcpa2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpb1 vbcp vbcp bcpb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpb2 bcpb1 vbcp bcpb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpb3 bcpb2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpcs bcpc rsel vbcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpc1 bcpc vbcp bcpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpc2 bcpc1 vbcp bcpc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpc3 bcpc2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpds bcpd rsel vbcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpd1 bcpd vbcp bcpd1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpd2 bcpd1 vbcp bcpd2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpd3 bcpd2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpes bcpe rsel vbcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpe1 bcpe vbcp bcpe1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpe2 bcpe1 vbcp bcpe2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpe3 bcpe2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpoff vbcp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* SLEW ASSIST
+* The PMOS lines, vbnr and vbcp carry tens of pF of gates on sub-uA currents. Each line has
+* a copy of its own diode set against a small fixed current; while the copy carries less, the
+* detector node turns on a current-limited path that pulls the line towards its settled level.
+xaps vbp_s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6
+xapc1 vbp_s vbn apc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xapc2 apc1 vbn apc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xapc3 apc2 vbn apc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xapc4 apc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xapoff vbp_s en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xapsw vbp vbp_s apl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xapl apl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+xavs vbpr_s vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6
+xavc1 vbpr_s vbn avc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xavc2 avc1 vbn avc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xavc3 avc2 vbn avc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xavc4 avc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xavoff vbpr_s en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xavsw vbpr vbpr_s avl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xavl avl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+xacs1 vbcp_s vbcp acs1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xacs2 acs1 vbcp acs2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xacs3 acs2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xacc1 vbcp_s vbn acc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xacc2 acc1 vbn acc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xacc3 acc2 vbn acc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xacc4 acc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xacoff vbcp_s en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xacsw vbcp vbcp_s acl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xacl acl vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+
+xans1 vbnr_s vbnr ans1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xans2 ans1 vbnr ans2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xans3 ans2 vbnr ans3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xans4 ans3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xanc1 vbnr_s vbp anc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xanc2 anc1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xanoff vbnr_s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xanl anl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xansw anl vbnr_s vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* WIRE LOAD ESTIMATES
+cwvbn vbn vss 100f
+cwvbnr vbnr vss 150f
+cwvbp vbp vss 100f
+cwvbpr vbpr vss 150f
+cwvbcn vbcn vss 150f
+cwvbcp vbcp vss 150f
+cwvbt vbt vss 50f
+cwvcm vcm vss 150f
+.ends bias_gen

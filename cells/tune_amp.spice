@@ -1,0 +1,150 @@
+.subckt tune_amp vdd vss vcm vbn vbp vbt en enb rsel rselb vc1 vc2 vbf rinp rinn routp routn
+
+* REFERENCE RESISTOR
+* Rx is centre-tapped on vcm, so the replica inputs sit at vcm +/- Irx Rx / 2.
+xrtd1 rtg vbt rtd1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtd2 rtd1 vbt rtd2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtd3 rtd2 vbt rtd3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtd4 rtd3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtp rtg rtg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrtoff rtg en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrts rinp rtg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrx1 rinp rx1 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx2 rx1 rx2 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx3 rx2 rx3 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx4 rx3 rx4 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx5 rx4 rx5 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx6 rx5 vcm vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx7 vcm rx7 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx8 rx7 rx8 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx9 rx8 rx9 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx10 rx9 rx10 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx11 rx10 rx11 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrx12 rx11 rinn vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xrtk1 rinn vbt rtk1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtk2 rtk1 vbt rtk2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtk3 rtk2 vbt rtk3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrtk4 rtk3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* CURRENT COMPARISON
+* Both replica outputs sit on equal nfet diodes, so they see the same voltage. Iref joins the
+* output that falls with G, five units of the vbt feed on the 20 kHz range and two on 2 kHz; the
+* idle units have their gates on vdd, where a drain switch would leak.
+xciu11 routn vbp ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu12 ciu1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu21 routn vbp ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu22 ciu2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu31 routn cig ciu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu32 ciu3 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu41 routn cig ciu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu42 ciu4 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu51 routn cig ciu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu52 ciu5 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xcign vbp rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcigp vbp rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcigoff cig rsel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcdp1 routp routp cdp vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcdp2 cdp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcdn1 routn routn cdn vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcdn2 cdn routn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The integrator takes the routn copy through a PMOS mirror and the routp copy directly,
+* so it collects Iref - G Irx Rx.
+xcmn1 cmg routn cmn vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmn2 cmn routn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmd1 cmg cmg cmd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcmd2 cmd cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcmoff cmg en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcmo1 vi cmg cmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcmo2 cmo cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcmp1 vi routp cmp vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmp2 cmp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* INTEGRATOR
+* Part of the integrator capacitance hangs on enb. With en low the node is held at vdd, so vc2
+* sits high and vc2 - vc1 is positive; the falling enb then drops it towards its settled level.
+xcia vi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcib vi enb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* On the 20 kHz range the loop gain is 2.5 times higher; a further 1.1 pF keeps its crossover near
+* 13 kHz, below the poles of the replica and the mirrors.
+xcic vi cic sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcics cic rsel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* On 2 kHz the far plate is tied to vi; left floating it would clamp on its junction and follow.
+xcico cic rselb vi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcipre vi en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* VC2 DRIVER
+xvf vdd vi vc2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
+* Standing sink, so vc2 can also take current back from the quads.
+xvk1 vc2 vbn vk1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvk2 vk1 vbn vk2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvk3 vk2 vbn vk3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvk4 vk3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcvc2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* START-UP CLAMP
+* The clamp follower copies a 20 nA diode at 32 times its W/L. It holds vc2 a few tens of mV
+* above vss against the standing sink, with no bias from en, and carries under 50 nA once vc2
+* passes 0.1 V.
+xclp clg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcld clg clg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcloff clg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclf vdd clg vc2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6
+
+* VC1 DRIVER
+* Always on, so vc1 stays at vss whenever the block is powered. The resistor holds vc1 down while
+* vdd is still below the switch threshold, where vc1 would otherwise float above vc2.
+xv1 vc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
+xv1r vc1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={20*xhigh_tc}
+
+* VBF REPLICA
+* Follower diode on one quad drain node of a cell, fed with the follower load current and the
+* shunt current, so every cell's dp and dn sit where the quad takes both to vc1. The replica
+* keeps both quad sections and the 20 kHz currents on either range: on 2 kHz the cells carry 0.4
+* of those currents on section a alone, which leaves dp within 2% of the same place. Only the
+* diode widens from two sections to five, so vbf slews as fast on both ranges.
+xfl1 vbf vbp fl1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=17 as=2.47 ad=2.47 ps=17.6 pd=17.6
+xfl2 fl1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=17 as=2.47 ad=2.47 ps=17.6 pd=17.6
+xfd1 vbf vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd2 vbf vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd3s vbf rselb fd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfd3 fd3 vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd4s vbf rselb fd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfd4 fd4 vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd5s vbf rselb fd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfd5 fd5 vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+* The shunt copy is short by the current of the slew-assist detector, which also lands on fx.
+xfs1 fx vbp fs1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=17 as=2.76 ad=2.76 ps=19.6 pd=19.6
+xfs2 fs1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=17 as=2.76 ad=2.76 ps=19.6 pd=19.6
+xfoff vbf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfqa1 vc2 vcm fqa1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 as=0.16 ad=0.16 ps=1.68 pd=1.68
+xfqa2 fqa1 vcm fx vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 as=0.16 ad=0.16 ps=1.68 pd=1.68
+xfqa3 fx vcm fqa3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 as=0.16 ad=0.16 ps=1.68 pd=1.68
+xfqa4 fqa3 vcm vc1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 as=0.16 ad=0.16 ps=1.68 pd=1.68
+xfqb1 vc2 vcm fqb1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfqb2 fqb1 vcm fx vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfqb3 fx vcm fqb3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfqb4 fqb3 vcm vc1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+
+* VBF SLEW ASSIST
+* The follower gates of nine cells load vbf with some 20 pF. A 2/15 copy of the follower diode,
+* switched with it, is set against 6 nA; while it carries less, vbf is pulled up through 3 uA.
+xfas1 fas vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfas2 fas vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfas3s fas rselb fas3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfas3 fas3 vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfas4s fas rselb fas4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfas4 fas4 vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfas5s fas rselb fas5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfas5 fas5 vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfac1 fas vbp fac1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfac2 fac1 vbp fac2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfac3 fac2 vbp fac3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfac4 fac3 vbp fac4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfac5 fac4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xfaoff fas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfal fal vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xfasw fal fas vbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* WIRE LOAD ESTIMATES
+cwvbf vbf vss 150f
+.ends tune_amp
