@@ -69,10 +69,11 @@ xon2 on1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=20 as=0.25 ad=0.25 ps=2.28
 xonc on cmc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
 
 * PHASE-LEAD CAPACITORS
-* The follower loops put a pole near 150 kHz in G. A capacitor from each input to the output of
-* the same sign adds s*G/wc to the output current, so it cancels the lag of that pole in the band.
-xffp inp outp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xffn inn outn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* The follower loops put a pole near 150 kHz in G. A capacitor from each input to the opposite
+* drain node adds s*C to the quad current ahead of that pole, so C = G/wc cancels its lag in the
+* band. Across the cell instead, the caps of a gyrator pair would cancel each other's lead.
+xffp inn dp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xffn inp dn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * WIRE LOAD ESTIMATES
 cwdp dp vss 15f
