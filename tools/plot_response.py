@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Plot the filter's frequency response from the ac bench's wrdata output."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def read_response(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except (ValueError, IndexError):
+            raise SystemExit(f"{path}:{number}: not a frequency and gain pair: {line!r}")
+    if len(rows) < 10:
+        raise SystemExit(f"{path}: only {len(rows)} points")
+    return np.array(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="output folder of signoff sim ... ac")
+    parser.add_argument("png")
+    arguments = parser.parse_args()
+    files = sorted(Path(arguments.run).glob("spec/ac/*/response"))
+    if not files:
+        sys.exit(f"no ac response under {arguments.run}")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for file in files:
+        data = read_response(file)
+        label = "20 kHz range" if "rsel_1" in file.parent.name else "2 kHz range"
+        axis.semilogx(data[:, 0], data[:, 1], label=f"{label}, {file.parent.name.split('_')[0]}")
+    axis.set_xlim(10, 2e6)
+    axis.set_ylim(-80, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("differential gain (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="lower left")
+    axis.set_title("darter_quad response, schematic, tt")
+    figure.tight_layout()
+    figure.savefig(arguments.png)
+
+
+if __name__ == "__main__":
+    main()
