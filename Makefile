@@ -2,7 +2,7 @@ CONFIG := signoff/darter_quad.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all build test unit signoff demo characterise xi margins clean
+.PHONY: all build test unit signoff demo characterise xi margins switch supply clean
 
 all: build
 
@@ -22,13 +22,19 @@ demo:
 	$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
 
-characterise: xi margins
+characterise: xi margins switch
 
 xi:
 	tools/characterise.sh xi tt,ss_cold,ff_hot 0,1
 
 margins:
 	tools/characterise.sh margins tt,ss_cold 0,1
+
+switch:
+	tools/characterise.sh switch tt,ss_cold,ff_hot 0
+
+supply:
+	tools/characterise.sh supply_start tt,ss_cold,ff_hot 0,1
 
 clean:
 	rm -rf build spec

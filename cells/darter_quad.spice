@@ -12,19 +12,19 @@ xin2 vdd vss inp inn n1p n1n vc1 vc2 cmc1 vbnr vbpr vbf vbcn vbcp rsel rselb gm_
 xt1  vdd vss n1p n1n n1n n1p vc1 vc2 cmc1 vbnr vbpr vbf vbcn vbcp rsel rselb gm_cell
 xg12 vdd vss n2p n2n n1n n1p vc1 vc2 cmc1 vbnr vbpr vbf vbcn vbcp rsel rselb gm_cell
 xcm1 vdd vss n1p n1n vcm cmc1 vbn vbp en enb cmfb
-xc1  n1p n1n vss rselb node_cap mim_area=2000 gate_area=340 switched_mim_area=7350 switched_gate_area=2590
+xc1  n1p n1n vss rselb node_cap mim_area=1414 gate_area=505 switched_mim_area=7906 switched_gate_area=2770
 
 * NODE 2
 xg21 vdd vss n1p n1n n2p n2n vc1 vc2 cmc2 vbnr vbpr vbf vbcn vbcp rsel rselb gm_cell
 xg32 vdd vss outp outn n2n n2p vc1 vc2 cmc2 vbnr vbpr vbf vbcn vbcp rsel rselb gm_cell
 xcm2 vdd vss n2p n2n vcm cmc2 vbn vbp en enb cmfb
-xc2  n2p n2n vss rselb node_cap mim_area=4400 gate_area=1070 switched_mim_area=14900 switched_gate_area=5580
+xc2  n2p n2n vss rselb node_cap mim_area=4720 gate_area=1218 switched_mim_area=15846 switched_gate_area=5416
 
 * NODE 3
 xg23 vdd vss n2p n2n outp outn vc1 vc2 cmc3 vbnr vbpr vbf vbcn vbcp rsel rselb gm_cell
 xt3  vdd vss outp outn outn outp vc1 vc2 cmc3 vbnr vbpr vbf vbcn vbcp rsel rselb gm_cell
 xcm3 vdd vss outp outn vcm cmc3 vbn vbp en enb cmfb
-xc3  outp outn vss rselb node_cap mim_area=2000 gate_area=340 switched_mim_area=7350 switched_gate_area=2590
+xc3  outp outn vss rselb node_cap mim_area=951 gate_area=505 switched_mim_area=7905 switched_gate_area=2770
 
 * WIRE LOAD ESTIMATES
 cwn1p n1p vss 60f

@@ -1,4 +1,4 @@
-.subckt node_cap p n vss rselb mim_area=50 gate_area=123 switched_mim_area=6518 switched_gate_area=3138
+.subckt node_cap p n vss rselb mim_area=1414 gate_area=505 switched_mim_area=7906 switched_gate_area=2770
 
 * UNIT SIZES
 * Areas are per side in um2. Every group is a fixed number of square units, so a node sets only

@@ -25,3 +25,37 @@ Slow follower loops
 - Fix: shunt and mirror were cut to 2.4 um by 24 um (two devices in series) at about 0.35 V of
   overdrive, which moved the pole to about 150 kHz. The remaining lag is cancelled by a MIM
   capacitor from each input to the output of the same sign (s G / wc of lead current).
+
+Phase lead across the cell cancels in gyrator pairs
+---------------------------------------------------
+
+- Symptom: with the phase-lead capacitor placed from each cell input to its own output, peaking
+  fell only from 2.5 dB to 0.7 dB, and it came back as the node capacitors were resized.
+- Cause: a capacitor across a cell also couples the output back to the input. In a gyrator
+  pair, the backward current of one cell is exactly the lead current of the other with the
+  opposite sign, so the pair's lead cancels and only node capacitance is left.
+- Fix: the capacitor runs from each input to the opposite quad drain node, which the follower
+  loop holds at a low impedance. The lead current then enters ahead of the pole and reaches the
+  output through the mirror only. Peaking at tt went to 0 dB on both ranges.
+
+Common-mode loops opened at cmc have a right-half-plane pole
+-------------------------------------------------------------
+
+- Symptom: the loop probe finds the common-mode loop gain negative at DC (about -370 on node 1)
+  and gives no margin, although every transient settles.
+- Cause: each drain node sits about 70 mV above the quad balance point, so that the quad itself
+  takes the follower and shunt currents. The quad current then rises with the input common mode
+  (about 1.1 uS per side), and a termination cell feeds that back onto its own node. With cmc
+  open, the node common mode has a net negative conductance.
+- Fix: none yet. The loop is stable closed (start-up and function benches), but its margin is not
+  defined while the open loop is unstable, so pm_cmfb stays open.
+
+Measures evaluated twice
+------------------------
+
+- Symptom: a ``.meas ... param=`` line printed its value once and then ``failed``, and the
+  figure was lost.
+- Cause: with a control block that calls ``run``, ngspice evaluates the measure cards a second
+  time, after the vectors that a param measure needs are gone.
+- Fix: every bench takes its measures in the control block (``meas`` and ``let``), with the
+  windows passed in by ``.csparam``.

@@ -58,8 +58,8 @@ characterisation run that covers each case, or says that its part is not built y
      - high
      - vc2 - vc1 near 200 mV on both ranges (quad width switched), quad drains between vc1 and
        vc2 so that mirrors carry only the shunt bias.
-     - row offset (30 seeded samples on each range); ``make offset-sweep`` (offset and drain gain
-       against vc2 - vc1, runs/offset_sweep.txt)
+     - row offset (30 seeded samples on each range); the run of offset and drain-to-input gain
+       against vc2 - vc1 is not yet built (signoff/pending)
    * - DR7
      - A 40 um quad device has no model bin.
      - high
@@ -69,18 +69,19 @@ characterisation run that covers each case, or says that its part is not built y
      - The first cell's noise factor was about 25, giving 169 uV against 150 uV.
      - high
      - C = 12 pF per side, followers at 0.2 uA, no drain sinks, xi budgeted device by device.
-     - row noise_20k and noise_2k; ``make xi`` (runs/xi.txt)
+       One cell still has xi near 25, so this case is still open.
+     - rows noise_20k and noise_2k; ``make xi`` (runs/xi.txt)
    * - DR9
      - One node_cap size for every node misses C : 2C : C once parasitics differ.
      - medium
      - node_cap values per node and per range from a tally of each node's own capacitance.
-     - ``make nodes`` (capacitance and conductance of each node at 1 Hz, runs/nodes.txt); rows
-       cutoff_20k and cutoff_2k
+     - rows cutoff_20k, cutoff_2k and peaking; the run printing each node's capacitance and
+       conductance at 1 Hz is not yet built (signoff/pending)
    * - DR10
      - Uncascoded sinks on node 1 (four outputs) cost 0.35 to 0.52 dB of DC gain at ff_hot.
      - medium
      - Every cell output, mirror and sink, is cascoded.
-     - rows gain_20k and gain_2k at ff_hot; ``make nodes``
+     - rows gain_20k and gain_2k at ff_hot
    * - DR11
      - The offset row is 60 whole-filter samples, and an operating point can land with
        vc2 < vc1.
@@ -92,16 +93,16 @@ characterisation run that covers each case, or says that its part is not built y
      - A pole in every cell's follower loop makes the 20 kHz response peak while the gain,
        cutoff and stopband rows still pass.
      - high
-     - Shunt and mirror sized for a pole near 150 kHz, and a phase-lead capacitor across each
-       cell cancels the rest.
+     - Shunt and mirror sized for a pole near 150 kHz, and a phase-lead capacitor from each cell
+       input to the opposite drain node cancels the rest.
      - ac bench prints peaking_db; project row peaking at every corner
    * - R2
      - With en tied to vdd there is no precharge, so a negative vc2 - vc1 could latch the
        tuning loop.
      - high
      - The start-up clamp in tune_amp keeps vc2 - vc1 positive whenever the block is powered.
-     - startup bench prints tune_min (lowest vc2 - vc1 after enable); the supply-ramp and
-       supply-dip runs are on signoff/pending
+     - project rows cm_settle_supply_ramp, cm_settle_supply_dip and tuning_positive
+       (supply_start bench: supply ramp from 0 with en tied to it, then a 10 us dip to 1.0 V)
    * - R3
      - Rows 1 to 6 are judged with the schematic gm_cell, not the extracted one.
      - high

@@ -1,9 +1,9 @@
 * darter_quad power-up with en tied to the supply, then a supply dip with en high
 .param rsel=1
-.param tramp=20u tsettle={200u + 800u*(1 - rsel)}
+.param tramp=20u tsettle={200u + 100u*(1 - rsel)}
 .param tdip={tramp + 2*tsettle} tdipend={tdip + 10u}
 .param tend={tdipend + 2*tsettle}
-.include fixture.spice
+.include ../benches/fixture.spice
 
 * The supply ramps from 0 and later dips to 1.0 V for 10 us; en follows it, so nothing precharges.
 vsupply vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip + 1u} 1.0 {tdipend} 1.0 {tdipend + 1u} {vdd})
@@ -13,7 +13,7 @@ vin vdiff 0 dc 0
 bcm cm 0 v={(v(outp) + v(outn))/2}
 btune tune 0 v={v(xdut.vc2) - v(xdut.vc1)}
 
-.tran 0.2u {tend + 2u} 0 1u uic
+.tran 1u {tend + 2u} 0 2u uic
 .save v(cm) v(tune) v(vdd)
 .csparam tramp={tramp}
 .csparam tdip={tdip}
