@@ -18,8 +18,10 @@ signoff:
 
 test: build unit signoff
 
+# signoff sim exits non-zero whenever a row misses at the point it runs (the 2 kHz cutoff row is
+# judged on the 20 kHz run too), so the plot step checks that both responses were written.
 demo:
-	$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
+	-$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
 
 characterise: xi margins switch

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vrselb rselb 0 {(1 - rsel)*vdd}
 vnodep p 0 {1.0 + swing}
 vnoden n 0 {1.0 - swing}
-xswitched p n 0 rselb node_cap mim_area=2000 gate_area=340 switched_mim_area=7350 switched_gate_area=2590
+xswitched p n 0 rselb node_cap mim_area=1414 gate_area=505 switched_mim_area=7906 switched_gate_area=2770
 
 * A small test current into each bottom side reads the switch as a resistor.
 itestp 0 xswitched.bottom_p dc 1u

@@ -59,3 +59,22 @@ Measures evaluated twice
   time, after the vectors that a param measure needs are gone.
 - Fix: every bench takes its measures in the control block (``meas`` and ``let``), with the
   windows passed in by ``.csparam``.
+
+Stopband shoulder on the 20 kHz range
+-------------------------------------
+
+- Symptom: the 20 kHz response flattens near -45 dB between 100 and 300 kHz, and the tone at
+  ten times the cutoff reads -48 dB at tt and -44.8 dB at ff_hot (limit -40 dB).
+- Cause: the phase-lead capacitors add s C to the quad current, so above the follower-loop pole
+  each cell keeps a flat transconductance of about C times the pole frequency, which is G, rather
+  than rolling off.
+- Fix: none yet. The function_stop rows are met with about 5 dB to spare.
+
+Slow supply start-up runs
+-------------------------
+
+- Symptom: the run that ramps the supply from 0 with en tied to it, then dips it, took over 20
+  minutes at tt and ff_hot, against 3 minutes at ss_cold.
+- Cause: not found yet. The run starts with every node discharged and every loop and slew
+  detector switching together.
+- Fix: the run was taken out of CI into ``make supply`` and its rows are on the pending list.

@@ -101,8 +101,9 @@ characterisation run that covers each case, or says that its part is not built y
        tuning loop.
      - high
      - The start-up clamp in tune_amp keeps vc2 - vc1 positive whenever the block is powered.
-     - project rows cm_settle_supply_ramp, cm_settle_supply_dip and tuning_positive
-       (supply_start bench: supply ramp from 0 with en tied to it, then a 10 us dip to 1.0 V)
+     - ``make supply`` (runs/supply_start.txt: supply ramp from 0 with en tied to it, then a
+       10 us dip to 1.0 V, printing the lowest vc2 - vc1); not in CI, since one run takes over
+       20 minutes at tt (signoff/pending)
    * - R3
      - Rows 1 to 6 are judged with the schematic gm_cell, not the extracted one.
      - high

@@ -28,8 +28,9 @@ def main():
     parser.add_argument("png")
     arguments = parser.parse_args()
     files = sorted(Path(arguments.run).glob("spec/ac/*/response"))
-    if not files:
-        sys.exit(f"no ac response under {arguments.run}")
+    ranges = {"rsel_1" in file.parent.name for file in files}
+    if len(files) != 2 or ranges != {True, False}:
+        sys.exit(f"expected one ac response per range under {arguments.run}, found {len(files)}")
 
     import matplotlib
     matplotlib.use("Agg")

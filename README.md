@@ -26,7 +26,44 @@ vc2 - vc1, and each node has its own common-mode loop.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic netlists (no layout is drawn yet), from the sign-off run
+recorded in runs/signoff_table.md (`signoff run signoff/darter_quad.toml` in `.ci/run`, corners
+tt, ss_cold and ff_hot). The one-cell figure comes from `make xi` (runs/xi.txt).
+
+| figure | limit | tt, 20 kHz | tt, 2 kHz | worst corner | status |
+|---|---|---|---|---|---|
+| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.08 dB | -0.04 dB | -0.21 dB (ss_cold, 20 kHz) | met |
+| gain of a tone at 10 fc, from enable | at most -40 dB | -48.1 dB | -59.1 dB | -44.8 dB (ff_hot, 20 kHz) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.5 kHz | 1.94 kHz | 12.2 kHz (ss_cold), 32.0 kHz (ff_hot) | open |
+| DC gain | -0.5 to 0.5 dB | -0.007 dB | -0.010 dB | -0.016 dB (ff_hot, 2 kHz) | met |
+| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.27 dB (ff_hot, 20 kHz) | met |
+| THD, 300 mVpp out, 4 kHz | at most -40 dBc | -60.6 dBc | | -51.0 dBc (ff_hot) | met |
+| output noise (.noise) | 150 uV, 300 uV | 163 uV | 96 uV | 178 uV (ss_cold, 20 kHz) | open (20 kHz) |
+| power, reference included | at most 60 uW | 30.9 uW | | tt only | met |
+| follower-loop phase margin | at least 50 deg | 62.5 deg | 51.7 deg | 48.0 deg (ss_cold, 2 kHz) | open |
+| tuning-loop phase margin | at least 50 deg | 75.2 deg | no figure | 77.9 deg (ss_cold, 20 kHz) | open |
+| common-mode loop phase margin | at least 50 deg | no figure | no figure | 95.7 deg (ff_hot, 2 kHz only) | open |
+| output common mode 200 us after enable | at most 10 mV | 10.3 mV | 3.1 mV | 10.3 mV (tt, 20 kHz) | open |
+| input offset, sigma of 30 samples | at most 3 mV | 4.0 mV | 5.6 mV | tt only | open |
+| supply rejection at 1 kHz (stretch) | at least 40 dB | 217 dB | | 207 dB | see note |
+| noise factor xi of one cell | budget 12 | 25.5 | 25.7 | 42.9 (ss_cold, 20 kHz) | over budget |
+
+![Frequency response at tt](doc/frequency_response.png)
+
+The plot is made by `make demo` (ac bench, schematic, tt). On the 20 kHz range the stopband
+flattens near -45 dB around 200 kHz, where the phase-lead path keeps G from rolling off above the
+follower-loop pole.
+
+Notes on the table:
+
+- The loop probe gives no margin where the loop, opened at the named point, has a
+  right-half-plane pole. That is the case for the common-mode loops at most corners and for the
+  tuning loop on the 2 kHz range at tt and ff_hot (doc/design_notes.rst). These rows stay open.
+- Supply rejection is read without mismatch, so the differential output only sees numerical
+  residue. The figure says nothing about a real part.
+- The cutoff misses at ss_cold and ff_hot come from the temperature coefficient of Rx, which the
+  tuning current does not cancel yet.
+- Every open item, with its reason, is in `signoff/pending`.
 
 ## Pins
 
