@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuits were designed, with its cause and fix.
+Each entry is a failure met while the circuits were designed, with its cause and fix. The
+figures are from the schematic at tt unless a corner is named, read from the bench named in the
+entry on the netlist before the fix. Those runs were not kept; the current figures are in runs/.
 
 Drain sinks in triode
 ---------------------
