@@ -41,7 +41,7 @@ tt, ss_cold and ff_hot). The one-cell figure comes from `make xi` (runs/xi.txt).
 | output noise (.noise) | 150 uV, 300 uV | 163 uV | 96 uV | 178 uV (ss_cold, 20 kHz) | open (20 kHz) |
 | power, reference included | at most 60 uW | 30.9 uW | | tt only | met |
 | follower-loop phase margin | at least 50 deg | 62.5 deg | 51.7 deg | 48.0 deg (ss_cold, 2 kHz) | open |
-| tuning-loop phase margin | at least 50 deg | 75.2 deg | no figure | 77.9 deg (ss_cold, 20 kHz) | open |
+| tuning-loop phase margin | at least 50 deg | 75.2 deg | no figure | 75.2 deg (tt, 20 kHz); no figure at ff_hot, 2 kHz | open |
 | common-mode loop phase margin | at least 50 deg | no figure | no figure | 95.7 deg (ff_hot, 2 kHz only) | open |
 | output common mode 200 us after enable | at most 10 mV | 10.3 mV | 3.1 mV | 10.3 mV (tt, 20 kHz) | open |
 | input offset, sigma of 30 samples | at most 3 mV | 4.0 mV | 5.6 mV | tt only | open |
