@@ -93,8 +93,9 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 
     make test
 
-The characterisation runs of the design review are make targets that write to `runs/`
-(`make characterise` runs them all).
+The characterisation runs of the design review are make targets that write to `runs/`.
+`make characterise` runs the xi, saturation-margin and switch runs. `make supply` runs the
+supply start-up run, which takes over 20 minutes a point at tt and ff_hot.
 
 ## Layout of the project
 
