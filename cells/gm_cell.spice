@@ -75,11 +75,4 @@ xonc on cmc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 p
 xffp inn dp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xffn inp dn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* WIRE LOAD ESTIMATES
-cwdp dp vss 15f
-cwdn dn vss 15f
-cwfp fp vss 10f
-cwfn fn vss 10f
-cwop outp vss 15f
-cwon outn vss 15f
 .ends gm_cell
