@@ -2,15 +2,19 @@ CONFIG := signoff/darter_quad.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all build test unit signoff demo characterise xi margins switch supply clean
+.PHONY: all deps build test unit signoff demo characterise xi margins switch supply clean
 
 all: build
+
+# Python packages that the tests and the demo import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 build:
 	signoff validate $(CONFIG)
 	signoff validate signoff/darter_quad.limits.toml
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -20,7 +24,7 @@ test: build unit signoff
 
 # signoff sim exits non-zero whenever a row misses at the point it runs (the 2 kHz cutoff row is
 # judged on the 20 kHz run too), so the plot step checks that both responses were written.
-demo:
+demo: deps
 	-$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
 

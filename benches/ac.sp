@@ -1,5 +1,6 @@
 * darter_quad small-signal response, gain and cutoff
 .param rsel=1
+.param fstop={10*(2k + 18k*rsel)}
 .include fixture.spice
 
 vsupply vdd 0 {vdd}
@@ -11,6 +12,7 @@ vin vdiff 0 dc 0 ac 1
 
 .ac dec 40 1 2meg
 .save v(outp) v(outn)
+.csparam fstop={fstop}
 
 .control
 set num_threads=1
@@ -21,7 +23,9 @@ meas ac peak_db max response from=1 to=2meg
 let edge = gain_db - 3
 meas ac f3db_hz when response=$&edge fall=1
 let peaking_db = peak_db - gain_db
-print peaking_db
+meas ac stop_peak_db max response from=$&fstop to=1meg
+let stopband_db = stop_peak_db - gain_db
+print peaking_db stopband_db
 wrdata response response
 .endc
 .end
