@@ -1,7 +1,10 @@
-* darter_quad common-mode loops, opened at the cmc line of each node
-*loop cmfb_node1 cell=darter_quad net=cmc1 driver=xcm1:cmc
-*loop cmfb_node2 cell=darter_quad net=cmc2 driver=xcm2:cmc
-*loop cmfb_node3 cell=darter_quad net=cmc3 driver=xcm3:cmc
+* darter_quad common-mode loops, opened at each node in common mode
+* Each node is cut between the cell outputs and node capacitance on one side and every input
+* that senses it on the other. Opened at cmc the loop would also hold the termination cell's own
+* positive common-mode feedback, a right-half-plane pole of the opened circuit.
+*loop cmfb_node1 cell=darter_quad net=n1p,n1n load=xcm1:inp,xcm1:inn,xt1:inp,xt1:inn,xg21:inp,xg21:inn
+*loop cmfb_node2 cell=darter_quad net=n2p,n2n load=xcm2:inp,xcm2:inn,xg12:inp,xg12:inn,xg23:inp,xg23:inn
+*loop cmfb_node3 cell=darter_quad net=outp,outn load=xcm3:inp,xcm3:inn,xt3:inp,xt3:inn,xg32:inp,xg32:inn
 *check tuning_span 0.08 0.5 v(xdut.vc2)-v(xdut.vc1)
 *check node1_cm -0.05 0.05 (v(xdut.n1p)+v(xdut.n1n))/2-v(vcm)
 *check node2_cm -0.05 0.05 (v(xdut.n2p)+v(xdut.n2n))/2-v(vcm)

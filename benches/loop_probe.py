@@ -179,11 +179,12 @@ class Line:
 
 
 class Loop:
-    def __init__(self, name, cell, path, net, pins, side):
+    def __init__(self, name, cell, path, nets, pins, side):
         self.name = name
         self.cell = cell
         self.path = path
-        self.net = net
+        self.nets = nets  # two nets are opened together and injected in common mode
+        self.net = ",".join(nets)
         self.pins = pins
         self.side = side  # "driver": the named pins drive the loop net; "load": they are driven
 
@@ -230,7 +231,10 @@ def parse_loop(text, where):
         if pin.count(":") != 1 or not all(pin.split(":")):
             raise ProbeError(f"{where}: pin '{pin}' is not INSTANCE:PIN")
         pins.append(tuple(pin.split(":")))
-    return Loop(fields[0].lower(), keys["cell"], keys.get("path"), keys["net"], pins, side)
+    nets = keys["net"].split(",")
+    if not all(nets) or len(nets) > 2 or len(set(nets)) != len(nets):
+        raise ProbeError(f"{where}: net= takes one net or two different nets, not '{keys['net']}'")
+    return Loop(fields[0].lower(), keys["cell"], keys.get("path"), tuple(nets), pins, side)
 
 
 def parse_check(text, where):
@@ -363,10 +367,12 @@ class Probe:
         self.path = path
         self.index = index
         self.label = loop.name if loop.path != "*" else f"{loop.name}@{'.'.join(path)}"
-        self.vsource = f"vprobe{index}"
-        self.isource = f"iprobe{index}"
-        self.forward = None
-        self.back = None
+        count = len(loop.nets)
+        suffixes = [""] if count == 1 else [f"_{k + 1}" for k in range(count)]
+        self.vsources = [f"vprobe{index}{suffix}" for suffix in suffixes]
+        self.isources = [f"iprobe{index}{suffix}" for suffix in suffixes]
+        self.forward = []
+        self.back = []
 
 
 def resolve_paths(template, loop):
@@ -437,38 +443,54 @@ def pin_position(subckts, tokens, pin, loop):
 def insert_probe(subckt, body, probe, subckts):
     loop = probe.loop
     nets = subckt.nets()
-    if loop.net not in nets:
-        raise ProbeError(f"loop {loop.name}: net {loop.net} is not in {subckt.name}")
+    for net in loop.nets:
+        if net not in nets:
+            raise ProbeError(f"loop {loop.name}: net {net} is not in {subckt.name}")
     names = {tokens[0].lower() for tokens in body}
-    for name in (probe.vsource, probe.isource):
+    for name in probe.vsources + probe.isources:
         if name in names:
             raise ProbeError(f"loop {loop.name}: {subckt.name} already has an element {name}")
-    moved = f"{loop.net}_probe{probe.index}"
-    while moved in nets:
-        moved += "_"
+    moved = {}
+    for net in loop.nets:
+        moved[net] = f"{net}_probe{probe.index}"
+        while moved[net] in nets:
+            moved[net] += "_"
     elements = {tokens[0].lower(): tokens for tokens in body}
+    used = set()
     for instance, pin in loop.pins:
         tokens = elements.get(instance)
         if tokens is None:
             raise ProbeError(f"loop {loop.name}: no element {instance} in {subckt.name}")
         position = pin_position(subckts, tokens, pin, loop)
-        if tokens[position].lower() != loop.net:
+        net = tokens[position].lower()
+        if net not in loop.nets:
             raise ProbeError(f"loop {loop.name}: pin {instance}:{pin} is on net "
-                             f"{tokens[position].lower()}, not {loop.net}")
-        tokens[position] = moved
+                             f"{net}, not {' or '.join(loop.nets)}")
+        tokens[position] = moved[net]
+        used.add(net)
 
-    remaining = loop.net in subckt.ports or any(
-        tokens[i].lower() == loop.net for tokens in body for i in element_nodes(tokens)[0])
-    if not remaining:
-        raise ProbeError(f"loop {loop.name}: every connection of {loop.net} was moved, "
-                         f"so nothing is left on the other side of the probe")
+    for net in loop.nets:
+        if net not in used:
+            raise ProbeError(f"loop {loop.name}: no listed pin is on net {net}")
+        remaining = net in subckt.ports or any(
+            tokens[i].lower() == net for tokens in body for i in element_nodes(tokens)[0])
+        if not remaining:
+            raise ProbeError(f"loop {loop.name}: every connection of {net} was moved, "
+                             f"so nothing is left on the other side of the probe")
 
-    if loop.side == "driver":
-        probe.forward, probe.back = loop.net, moved
-    else:
-        probe.forward, probe.back = moved, loop.net
-    body.append([probe.vsource, probe.forward, probe.back, "dc", "0", "ac", "0"])
-    body.append([probe.isource, "0", probe.forward, "dc", "0", "ac", "0"])
+    # A pair of nets takes equal voltage steps and shares one unit of current, so the figures
+    # are those of the common-mode loop.
+    share = f"{1 / len(loop.nets):.17g}"
+    probe.current_share = share
+    for net, vsource, isource in zip(loop.nets, probe.vsources, probe.isources):
+        if loop.side == "driver":
+            forward, back = net, moved[net]
+        else:
+            forward, back = moved[net], net
+        probe.forward.append(forward)
+        probe.back.append(back)
+        body.append([vsource, forward, back, "dc", "0", "ac", "0"])
+        body.append([isource, "0", forward, "dc", "0", "ac", "0"])
 
 
 def place_probes(template):
@@ -565,25 +587,28 @@ def operating_point_control(template):
 def sweep_control(template, probes):
     vectors = []
     for probe in probes:
-        probe.current = "i(v." + ".".join(probe.path + (probe.vsource,)) + ")"
-        probe.forward_vector = f"v({flat_node(template, probe.path, probe.forward)})"
-        probe.back_vector = f"v({flat_node(template, probe.path, probe.back)})"
-        if "v(0)" in (probe.forward_vector, probe.back_vector):
+        probe.currents = ["i(v." + ".".join(probe.path + (name,)) + ")" for name in probe.vsources]
+        probe.forward_vectors = [f"v({flat_node(template, probe.path, net)})" for net in probe.forward]
+        probe.back_vectors = [f"v({flat_node(template, probe.path, net)})" for net in probe.back]
+        if "v(0)" in probe.forward_vectors + probe.back_vectors:
             raise ProbeError(f"loop {probe.label}: the probed net is ground")
-        vectors += [probe.forward_vector, probe.back_vector, probe.current]
+        if len(set(probe.forward_vectors + probe.back_vectors)) != 2 * len(probe.forward):
+            raise ProbeError(f"loop {probe.label}: the probed nets are one net seen from the top")
+        vectors += probe.forward_vectors + probe.back_vectors + probe.currents
     lines = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(dict.fromkeys(vectors))]
 
     sweep = f"ac dec {POINTS_PER_DECADE} {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}"
     for probe in probes:
-        vsource = "@v." + ".".join(probe.path + (probe.vsource,))
-        isource = "@i." + ".".join(probe.path + (probe.isource,))
-        lines += [f"alter {vsource}[acmag]=1", sweep,
-                  f"wrdata loop{probe.index}_voltage.txt {probe.forward_vector} {probe.back_vector} "
-                  f"{probe.current}",
-                  "destroy all", f"alter {vsource}[acmag]=0",
-                  f"alter {isource}[acmag]=1", sweep,
-                  f"wrdata loop{probe.index}_current.txt {probe.forward_vector} {probe.current}",
-                  "destroy all", f"alter {isource}[acmag]=0"]
+        vsources = ["@v." + ".".join(probe.path + (name,)) for name in probe.vsources]
+        isources = ["@i." + ".".join(probe.path + (name,)) for name in probe.isources]
+        voltage_columns = " ".join(probe.forward_vectors + probe.back_vectors + probe.currents)
+        current_columns = " ".join(probe.forward_vectors + probe.currents)
+        lines += [f"alter {name}[acmag]=1" for name in vsources]
+        lines += [sweep, f"wrdata loop{probe.index}_voltage.txt {voltage_columns}", "destroy all"]
+        lines += [f"alter {name}[acmag]=0" for name in vsources]
+        lines += [f"alter {name}[acmag]={probe.current_share}" for name in isources]
+        lines += [sweep, f"wrdata loop{probe.index}_current.txt {current_columns}", "destroy all"]
+        lines += [f"alter {name}[acmag]=0" for name in isources]
     return lines
 
 
@@ -690,15 +715,22 @@ def read_wrdata(path, names):
 
 
 def loop_gain(folder, probe):
-    frequency, (forward, back, current) = read_wrdata(
+    count = len(probe.forward_vectors)
+    frequency, columns = read_wrdata(
         folder / f"loop{probe.index}_voltage.txt",
-        [probe.forward_vector, probe.back_vector, probe.current])
-    frequency_i, (_, current_i) = read_wrdata(
-        folder / f"loop{probe.index}_current.txt", [probe.forward_vector, probe.current])
+        probe.forward_vectors + probe.back_vectors + probe.currents)
+    forwards, backs = columns[:count], columns[count:2 * count]
+    frequency_i, columns_i = read_wrdata(
+        folder / f"loop{probe.index}_current.txt", probe.forward_vectors + probe.currents)
     if not np.allclose(frequency, frequency_i, rtol=1e-9):
         raise ProbeError(f"loop {probe.label}: the two injections have different frequencies")
-    if np.any(np.abs(forward - back - 1.0) > 1e-6 + 1e-7 * (np.abs(forward) + np.abs(back))):
-        raise ProbeError(f"loop {probe.label}: voltage injection data do not show the 1 V source")
+    for forward_k, back_k in zip(forwards, backs):
+        if np.any(np.abs(forward_k - back_k - 1.0) > 1e-6 + 1e-7 * (np.abs(forward_k) + np.abs(back_k))):
+            raise ProbeError(f"loop {probe.label}: voltage injection data do not show the 1 V source")
+
+    # Common mode of a pair: mean voltage and summed current.
+    forward, back = sum(forwards) / count, sum(backs) / count
+    current_i = sum(columns_i[count:])
 
     # i(vprobe) flows from the forward side to the back side inside the source.
     back_current = -current_i

@@ -85,6 +85,15 @@ def test_two_pole(tmp_path):
     assert values["ugf_hz"] == pytest.approx(crossover, rel=0.02)
 
 
+@pytest.mark.parametrize("case", ["common_mode_pair.cir", "common_mode_pair_driver.cir"])
+def test_common_mode_pair(tmp_path, case):
+    values = only_loop(run(case, tmp_path))
+    crossover, margin = two_pole_answer(1000, ONE_POLE_HZ, SLOW_POLE_HZ)
+    assert values["dc_gain_db"] == pytest.approx(60.0, abs=0.05)
+    assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert values["ugf_hz"] == pytest.approx(crossover, rel=0.02)
+
+
 def test_worst_of_several_crossings(tmp_path):
     result = run("resonant.cir", tmp_path)
     values = only_loop(result)
@@ -170,6 +179,8 @@ def test_header_is_included(tmp_path):
     ("no_pin.cir", "gout has no pin 7"),
     ("no_instance.cir", "no element gnothere"),
     ("pin_elsewhere.cir", "pin gout:2 is on net 0, not n"),
+    ("pair_wrong_net.cir", "pin rm:1 is on net m, not p or n"),
+    ("pair_one_side.cir", "no listed pin is on net n"),
     ("ambiguous_path.cir", "has 2 instances"),
     ("missing_include.cir", "not_there.spice does not exist"),
     ("unknown_subckt.cir", "unknown subckt"),
