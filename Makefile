@@ -1,14 +1,16 @@
 CONFIG := signoff/darter_quad.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build test unit signoff demo characterise xi margins switch supply clean
+.PHONY: all build test unit signoff demo characterise xi margins switch supply layout layout-png clean
 
 all: build
 
-build:
+build: layout
 	signoff validate $(CONFIG)
 	signoff validate signoff/darter_quad.limits.toml
+	signoff validate signoff/gm_cell.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +25,15 @@ test: build unit signoff
 demo:
 	-$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
+
+layout: build/gds/gm_cell.gds
+
+build/gds/gm_cell.gds: layout/gm_cell.py
+	$(LAYOUT_PYTHON) layout/gm_cell.py $@
+
+layout-png: build/gds/gm_cell.gds
+	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
+		-r layout/snapshot.py
 
 characterise: xi margins switch
 
