@@ -26,12 +26,10 @@ demo:
 	-$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
 
-layout: build/gds/gm_cell.gds
+layout:
+	$(LAYOUT_PYTHON) layout/gm_cell.py build/gds/gm_cell.gds
 
-build/gds/gm_cell.gds: layout/gm_cell.py
-	$(LAYOUT_PYTHON) layout/gm_cell.py $@
-
-layout-png: build/gds/gm_cell.gds
+layout-png: layout
 	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
 		-r layout/snapshot.py
 
