@@ -280,39 +280,62 @@ N_SIDE_DEVICES = {"xsbpn": "xsbnn", "xsbpp": "xsbnp", "xsbpo": "xsbno", "xfp": "
                   "xop2": "xon2", "xopc": "xonc"}
 
 
+# Bottom to top, and the tracks on the outer (left) and inner (right) side of each column.
+NFET_COLUMN = ["xsbpo", "xsbpn", "xop", "xopc", "xop1", "xop2", "xfp"]
+NFET_LEFT = ["vssL", "op", "cmc", "vbn", "vbcn", "rsel", "gbp", "vbf", "fp"]
+NFET_RIGHT = ["vssR", "op1", "outp", "rselb", "dp", "inp"]
+PFET_COLUMN = ["xsbpp", "xspc", "xmpc", "xsp2", "xmp2", "xmp1", "xsp1", "xlp2", "xlp1"]
+PFET_LEFT = ["inp", "gbp", "rselb", "dp", "vbcp", "outp", "sp1", "mp1", "fp", "vbp", "vddL"]
+PFET_RIGHT = ["sp", "mp", "vddR", "lp"]
+
+
+def column_width(names):
+    """Longest strip of a column on either side; every strip in a column has one gate."""
+    lengths = [SIZES[name][1] for name in names]
+    lengths += [SIZES[N_SIDE_DEVICES[name]][1] for name in names]
+    return max(lengths) + 2 * END_SD
+
+
 def track_x(x_left, x_right, side, slot):
     if side == "L":
         return x_left - TRACK_OFFSET - TRACK_PITCH * slot
     return x_right + TRACK_OFFSET + TRACK_PITCH * slot
 
 
-def side_nfets(d, side, x0, y0):
-    """Range switch nfets, output sinks and follower. Returns the top of the column."""
+def column(d, side, band, x0, width, left_tracks, right_tracks, supply):
+    """Track positions and the two ways of reaching them, for one column."""
     names = N_SIDE_DEVICES if side == "n" else {}
-    dev = lambda name: names.get(name, name)
-    net = d.net
-    width = max(SIZES[dev("xfp")][1], SIZES[dev("xop1")][1], SIZES[dev("xopc")][1]) + 2 * END_SD
-    left_tracks = ["vssL", "op", "cmc", "vbn", "vbcn", "inp", "rsel", "gbp", "vbf", "fp"]
-    right_tracks = ["vssR", "op1", "outp", "rselb", "dp"]
     tx = {name: track_x(x0, x0 + width, "L", i) for i, name in enumerate(left_tracks)}
     tx.update({name: track_x(x0, x0 + width, "R", i) for i, name in enumerate(right_tracks)})
-    key = lambda name: (side, "nfet", name)
+    key = lambda name: (side, band, name)
 
     def to(device, index, name, route="side"):
-        track_net = "vss" if name.startswith("vss") else net(name)
+        track_net = supply if name.startswith(supply) else d.net(name)
         sd_to_track(d, device, index, key(name), tx[name], track_net, route)
 
     def gate(device, index, name):
-        gate_to_track(d, device, index, key(name), tx[name], net(name))
+        gate_to_track(d, device, index, key(name), tx[name], d.net(name))
 
+    return (lambda name: names.get(name, name)), to, gate, key
+
+
+def side_nfets(d, side, x0, y0, width):
+    """Range switch nfets, output sinks and follower. Returns the top of the column."""
+    dev, to, gate, key = column(d, side, "nfet", x0, width, NFET_LEFT, NFET_RIGHT, "vss")
+    net = d.net
     y = y0
-    switch = strip(d, "n", x0, y, [dev("xsbpn"), dev("xsbpo")], [net("inp"), net("gbp"), "vss"])
-    to(switch, 0, "inp")
-    to(switch, 1, "gbp", "under")
-    to(switch, 2, "vssR")
-    gate(switch, 0, "rsel")
-    gate(switch, 1, "rselb")
-    y += switch["w"] + ROW_GAP
+
+    off = strip(d, "n", x0, y, [dev("xsbpo")], [net("gbp"), "vss"])
+    to(off, 0, "gbp")
+    to(off, 1, "vssR")
+    gate(off, 0, "rselb")
+    y += off["w"] + ROW_GAP
+
+    on = strip(d, "n", x0, y, [dev("xsbpn")], [net("gbp"), net("inp")])
+    to(on, 0, "gbp")
+    to(on, 1, "inp")
+    gate(on, 0, "rsel")
+    y += on["w"] + ROW_GAP
 
     cascode = strip(d, "n", x0, y, [dev("xop")], [net("op"), net("outp")])
     to(cascode, 0, "op")
@@ -342,30 +365,16 @@ def side_nfets(d, side, x0, y0):
     to(follower, 0, "fp")
     to(follower, 1, "dp")
     gate(follower, 0, "vbf")
-    return y + follower["w"] + PAD_TOP, tx, width
+    return y + follower["w"] + PAD_TOP
 
 
-def side_pfets(d, side, x0, y0):
+def side_pfets(d, side, x0, y0, width):
     """Range switch pfet, cascodes, interdigitated shunt and mirror, and follower loads, from
     the channel upwards. Returns the top of the column."""
-    names = N_SIDE_DEVICES if side == "n" else {}
-    dev = lambda name: names.get(name, name)
+    dev, to, gate, key = column(d, side, "pfet", x0, width, PFET_LEFT, PFET_RIGHT, "vdd")
     net = d.net
-    width = max(SIZES[dev("xlp1")][1], SIZES[dev("xsp1")][1]) + 2 * END_SD
-    left_tracks = ["inp", "gbp", "rselb", "dp", "vbcp", "outp", "sp1", "mp1", "fp", "vbp", "vddL"]
-    right_tracks = ["sp", "mp", "vddR", "lp"]
-    tx = {name: track_x(x0, x0 + width, "L", i) for i, name in enumerate(left_tracks)}
-    tx.update({name: track_x(x0, x0 + width, "R", i) for i, name in enumerate(right_tracks)})
-    key = lambda name: (side, "pfet", name)
-
-    def to(device, index, name, route="side"):
-        track_net = "vdd" if name.startswith("vdd") else net(name)
-        sd_to_track(d, device, index, key(name), tx[name], track_net, route)
-
-    def gate(device, index, name):
-        gate_to_track(d, device, index, key(name), tx[name], net(name))
-
     y = y0
+
     switch = strip(d, "p", x0, y, [dev("xsbpp")], [net("inp"), net("gbp")])
     to(switch, 0, "inp")
     to(switch, 1, "gbp", "under")
@@ -380,9 +389,10 @@ def side_pfets(d, side, x0, y0):
         y += cascode["w"] + ROW_GAP
 
     # shunt and mirror in the order S M M S, each a series pair split over two rows
-    trunk = x0 + 0.5 * (SIZES[dev("xsp1")][1] + 2 * END_SD)
-    for name, left, right in (("xsp2", "sp1", "vdd"), ("xmp2", "mp1", "vdd"),
-                              ("xmp1", "mp1", "mp"), ("xsp1", "sp1", "sp")):
+    units = (("xsp2", "sp1", "vdd"), ("xmp2", "mp1", "vdd"), ("xmp1", "mp1", "mp"),
+             ("xsp1", "sp1", "sp"))
+    trunk = x0 + END_SD + 0.5 * min(SIZES[dev(name)][1] for name, _, _ in units)
+    for name, left, right in units:
         unit = strip(d, "p", x0, y, [dev(name)], [net(left), net(right)])
         to(unit, 0, left)
         to(unit, 1, "vddR" if right == "vdd" else right)
@@ -397,7 +407,7 @@ def side_pfets(d, side, x0, y0):
         to(load, 1, "lp")
         gate(load, 0, "vbp")
         y += load["w"] + ROW_GAP
-    return y - ROW_GAP + PAD_TOP, tx, width
+    return y - ROW_GAP + PAD_TOP
 
 
 # TRIODE QUAD
@@ -410,7 +420,7 @@ QUAD_OUTER = {"1": ("dp", "vc1"), "2": ("vc2", "dp"), "3": ("dn", "vc1"), "4": (
 
 
 def quad(d, y0):
-    width = SIZES["xqa1a"][1] + 2 * END_SD
+    width = max(l for name, (w, l) in SIZES.items() if name.startswith("xq")) + 2 * END_SD
     x0 = -width / 2
     x1 = width / 2
     left = ["vss", "dp", "vc1", "vc2", "xqa3", "xqa4", "xqb3", "xqb4"]
@@ -426,7 +436,7 @@ def quad(d, y0):
     for position in range(len(rows) + 2):
         if position in (0, len(rows) + 1):
             # dummy rows: every terminal on vss, so LVS drops them
-            unit = strip(d, "n", x0, y, ["dummy"], ["vss", "vss"], size=(dummy_w, SIZES["xqa1a"][1]))
+            unit = strip(d, "n", x0, y, ["dummy"], ["vss", "vss"], size=(dummy_w, width - 2 * END_SD))
             sd_to_track(d, unit, 0, ("quad", "L", "vss"), tx[("L", "vss")], "vss")
             sd_to_track(d, unit, 1, ("quad", "R", "vss"), tx[("R", "vss")], "vss")
             gate_to_track(d, unit, 0, ("quad", "L", "vss"), tx[("L", "vss")], "vss")
@@ -479,28 +489,30 @@ def main(path):
     d = Drawing()
 
     # VERTICAL PLAN
-    mim_size = max(SIZES["xffp"][1], SIZES["xffn"][1])
+    mim_height = max(SIZES["xffp"][1], SIZES["xffn"][1])
+    mim_gap = 3.0
     mim_y = 0.0
-    nfet_ring_y0 = mim_y + mim_size + 5.0
+    nfet_ring_y0 = mim_y + mim_height + 5.0
     rows_y0 = nfet_ring_y0 + 1.6
 
     quad_top, quad_tx, qx0, qx1, quad_centre = quad(d, rows_y0)
+
+    # NFET COLUMNS
+    # Their inner tracks end 1.6 um short of the quad's outer ones.
     side_x0 = quad_tx[("L", "xqb4")] - 1.6
+    nfet_width = column_width(NFET_COLUMN)
+    nfet_x0 = side_x0 - TRACK_OFFSET - (len(NFET_RIGHT) - 1) * TRACK_PITCH - nfet_width
     nfet_tops = []
-    side_frames = {}
     for side in ("p", "n"):
         d.mirror = side == "n"
         d.nets = N_SIDE_NETS if side == "n" else {}
-        # right tracks of the side column end 1 um short of the quad's left tracks
-        probe_width = max(SIZES["xfp"][1], SIZES["xop1"][1], SIZES["xopc"][1]) + 2 * END_SD
-        x0 = side_x0 - TRACK_OFFSET - 4 * TRACK_PITCH - probe_width
-        top, tx, width = side_nfets(d, side, x0, rows_y0)
-        nfet_tops.append(top)
-        side_frames[side] = x0
+        nfet_tops.append(side_nfets(d, side, nfet_x0, rows_y0, nfet_width))
     d.mirror = False
     d.nets = {}
 
-    left_edge = min(side_frames["p"] - TRACK_OFFSET - 10 * TRACK_PITCH, -mim_size - 3.0) - 1.2
+    nfet_outer = nfet_x0 - TRACK_OFFSET - (len(NFET_LEFT) - 1) * TRACK_PITCH
+    mim_outer = -mim_gap / 2 - max(SIZES["xffp"][0], SIZES["xffn"][0])
+    left_edge = min(nfet_outer, mim_outer) - 1.6
     right_edge = -left_edge
     nfet_ring_y1 = max([quad_top] + nfet_tops) + 1.4
     tap_ring(d, "p", left_edge, nfet_ring_y0, right_edge, nfet_ring_y1)
@@ -518,35 +530,35 @@ def main(path):
     bus_y = {name: bus_y0 + i * BUS_PITCH for i, name in enumerate(bus_nets)}
     nwell_ring_y0 = bus_y0 + len(bus_nets) * BUS_PITCH + 1.2
 
+    # PFET COLUMNS
+    # Their outer tracks, which run down to the buses, fall over the nfet column's devices,
+    # clear of every nfet track.
+    pfet_width = column_width(PFET_COLUMN)
+    pfet_x0 = nfet_x0 + TRACK_OFFSET + (len(PFET_LEFT) - 1) * TRACK_PITCH + 0.6
     pfet_tops = []
-    pfet_x0 = side_frames["p"] + 6.5
     for side in ("p", "n"):
         d.mirror = side == "n"
         d.nets = N_SIDE_NETS if side == "n" else {}
-        # the pfet column's bus tracks fall over the nfet column's devices, clear of its tracks
-        top, tx, pfet_width = side_pfets(d, side, pfet_x0, nwell_ring_y0 + 1.6)
-        pfet_tops.append(top)
+        pfet_tops.append(side_pfets(d, side, pfet_x0, nwell_ring_y0 + 1.6, pfet_width))
     d.mirror = False
     d.nets = {}
     nwell_ring_y1 = max(pfet_tops) + 1.4
     tap_ring(d, "n", left_edge, nwell_ring_y0, right_edge, nwell_ring_y1)
 
     # well taps on both sides of each pfet column, outside its tracks
-    outer = pfet_x0 - TRACK_OFFSET - 11 * TRACK_PITCH - 0.8
-    inner = pfet_x0 + pfet_width + TRACK_OFFSET + 4 * TRACK_PITCH + 0.8
+    outer = pfet_x0 - TRACK_OFFSET - (len(PFET_LEFT) - 1) * TRACK_PITCH - 0.8
+    inner = pfet_x0 + pfet_width + TRACK_OFFSET + (len(PFET_RIGHT) - 1) * TRACK_PITCH + 0.8
     for xc in (outer, inner, -outer, -inner):
         tap_stripe(d, "n", xc - RING / 2, nwell_ring_y0, xc + RING / 2, nwell_ring_y1)
     d.box("nwell", left_edge - 0.6, nwell_ring_y0 - 0.6, right_edge + 0.6, nwell_ring_y1 + 0.6)
 
     # CAPACITORS
     # xffp (top inn, bottom dp) on the left, xffn (top inp, bottom dn) on the right
-    gap = 3.0
-    w_p = SIZES["xffp"][0]
     reach = {}
-    left_x = -gap / 2 - w_p
+    left_x = -mim_gap / 2 - SIZES["xffp"][0]
+    right_x = mim_gap / 2 + SIZES["xffn"][0]
     reach.update(mim(d, "xffp", left_x, mim_y, "inn", "dp", left_x + 4.0, left_x + 1.5))
-    reach.update(mim(d, "xffn", gap / 2, mim_y, "inp", "dn", gap / 2 + SIZES["xffn"][0] - 4.0,
-                     gap / 2 + SIZES["xffn"][0] - 1.5))
+    reach.update(mim(d, "xffn", mim_gap / 2, mim_y, "inp", "dn", right_x - 4.0, right_x - 1.5))
     for net_name, (xc, start) in reach.items():
         d.box("m4", xc - 0.3, start, xc + 0.3, bus_y[net_name] + 0.3)
         d.square("via3", xc, bus_y[net_name], 0.2)
