@@ -1,5 +1,3 @@
-"""Draws gm_cell (cells/gm_cell.spice) on sky130 with klayout.db and writes build/gds/gm_cell.gds."""
-
 import os
 import sys
 

@@ -1,4 +1,4 @@
-# Run as: klayout -zz -rd gds=GDS -rd png=PNG -rd size=PIXELS -r layout/snapshot.py
+# gds, png and size come from klayout -rd
 import pya
 
 view = pya.LayoutView()
