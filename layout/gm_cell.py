@@ -58,6 +58,7 @@ BUS_WIDTH = 0.4
 RING = 0.42             # tap ring width
 BRIDGE = 0.5            # routing stub height above or below a strip
 CENTRE_GAP = 1.6        # extra room for the tap across the middle of the quad
+MIM_SURROUND = 0.2      # m3 bottom plate beyond capm
 
 
 def snap(value):
@@ -472,7 +473,7 @@ def mim(d, name, x0, y0, top_net, bottom_net, top_x, bottom_x):
     plate's m4 lead starts."""
     w, l = SIZES[name]
     d.box("capm", x0, y0, x0 + w, y0 + l)
-    d.box("m3", x0 - 0.5, y0 - 0.5, x0 + w + 0.5, y0 + l + 0.5)
+    d.box("m3", x0 - MIM_SURROUND, y0 - MIM_SURROUND, x0 + w + MIM_SURROUND, y0 + l + MIM_SURROUND)
     d.box("m4", x0, y0, x0 + w, y0 + l)
     for xc in contact_rows(w - 1.0, pitch=1.0):
         for yc in contact_rows(l - 1.0, pitch=1.0):
