@@ -1,18 +1,20 @@
 CONFIG := signoff/darter_quad.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps build test unit signoff demo characterise xi margins switch supply clean
+.PHONY: all deps build test unit signoff demo characterise xi margins switch supply layout layout-png clean
 
 all: build
 
-# Python packages that the tests and the demo import
+# Python packages that the tests, the demo and the layout script import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout
 
-build:
+build: layout
 	signoff validate $(CONFIG)
 	signoff validate signoff/darter_quad.limits.toml
+	signoff validate signoff/gm_cell.toml
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
@@ -24,9 +26,16 @@ test: build unit signoff
 
 # signoff sim exits non-zero whenever a row misses at the point it runs (the 2 kHz cutoff row is
 # judged on the 20 kHz run too), so the plot step checks that both responses were written.
-demo: deps
+demo: deps layout
 	-$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
+
+layout: deps
+	$(LAYOUT_PYTHON) layout/gm_cell.py build/gds/gm_cell.gds
+
+layout-png: layout
+	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
+		-r layout/snapshot.py
 
 characterise: xi margins switch
 
