@@ -3,13 +3,13 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps build test unit signoff demo characterise xi margins switch supply layout layout-png clean
+.PHONY: all deps build test unit signoff demo characterise xi margins switch layout layout-png clean
 
 all: build
 
 # Python packages that the tests, the demo and the layout script import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib klayout
 
 build: layout
 	signoff validate $(CONFIG)
@@ -47,9 +47,6 @@ margins:
 
 switch:
 	tools/characterise.sh switch tt,ss_cold,ff_hot 0
-
-supply:
-	tools/characterise.sh supply_start tt,ss_cold,ff_hot 0,1
 
 clean:
 	rm -rf build spec

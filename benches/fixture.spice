@@ -9,7 +9,10 @@ iref 0 ibias dc 1u
 rref ibias 0 50meg
 
 * RANGE PIN
-vrsel rsel_drive 0 {rsel*vdd}
+* The range level follows the supply, as logic of the same domain does. A deck may step it once,
+* at trange with a 100 ns edge, by setting trange after this file.
+.param trange=1
+brsel rsel_drive 0 v={v(vdd)*(rsel + (1 - 2*rsel)*min(max((time - trange)/100n, 0), 1))}
 rrsel rsel_drive rsel_pin 10k
 
 * INPUT SOURCE
