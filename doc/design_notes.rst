@@ -49,8 +49,15 @@ Common-mode loops opened at cmc have a right-half-plane pole
   takes the follower and shunt currents. The quad current then rises with the input common mode
   (about 1.1 uS per side), and a termination cell feeds that back onto its own node. With cmc
   open, the node common mode has a net negative conductance.
-- Fix: none yet. The loop is stable closed (start-up and function benches), but its margin is not
-  defined while the open loop is unstable, so pm_cmfb stays open.
+- Fix: the loop is now opened at the node itself, in common mode. The cmfb_loop bench cuts each
+  node pair between the cell outputs and node capacitance on one side and every input that
+  senses the node (cmfb, the termination cell and the next gyrator cell) on the other, and
+  injects equal voltage steps and a shared current into both sides. The opened circuit then has
+  no right-half-plane pole, because the termination cell's own positive feedback runs through
+  the cut and is part of the measured loop gain. The margin is that of the whole common-mode loop
+  of the node, cmfb and termination together. It reads 78.5 deg worst (tt, 2 kHz range) on the
+  schematic gm_cell, from ``signoff sim signoff/darter_quad.toml cmfb_loop`` at tt, ss_cold and
+  ff_hot on both ranges.
 
 Measures evaluated twice
 ------------------------
@@ -77,6 +84,37 @@ Slow supply start-up runs
 
 - Symptom: the run that ramps the supply from 0 with en tied to it, then dips it, took over 20
   minutes at tt and ff_hot, against 3 minutes at ss_cold.
-- Cause: not found yet. The run starts with every node discharged and every loop and slew
-  detector switching together.
-- Fix: the run was taken out of CI into ``make supply`` and its rows are on the pending list.
+- Cause: with every node at 0 V and the supply a few mV high, many nodes of the device models
+  (series-stack midpoints and the internal body nodes) carry no capacitance at all. Newton needed
+  about 27 iterations a step and ngspice cut the step to 0.1 to 0.5 ns. A run of one cell on
+  floating nodes showed the same (335 steps in 100 ns). No node of the circuit rang or chattered
+  above 1 mV.
+- Fix: the supply bench sets ``.option cshunt=1f``, one femtofarad on every node, far below any
+  wiring load. The same run then took 15 s at tt. It went into CI as the supply bench with rows
+  at every corner on both ranges.
+
+Poly contacts inside the p implant
+----------------------------------
+
+- Symptom: Magic's full rules flagged 472 licon.9 and psdm.5a errors on the first clean KLayout
+  pass of the drawn gm_cell (runs/layout_attempts.txt, run 2).
+- Cause: the gate contacts sat 0.2 um from the gate, inside the p implant, which reaches
+  0.125 um beyond the diffusion.
+- Fix: the contacts moved to 0.25 um from the gate.
+
+Latch-up distance in the drawn cell
+-----------------------------------
+
+- Symptom: LU.2 and LU.3 errors, ten on each side (runs/layout_attempts.txt, run 2).
+- Cause: the tap rings alone left diffusion more than 15 um from a tap.
+- Fix: tap stripes beside the quad, across its middle and on both sides of each PMOS column.
+
+MIM edge capacitance
+--------------------
+
+- Symptom: the extracted gm_cell has about 70 fF from each input to the opposite drain node
+  beyond the phase-lead capacitor's model value (runs/layout_attempts.txt, runs 5 and 11).
+- Cause: the top plate's edge over its own bottom plate, which the kit's area-only MIM model
+  leaves out.
+- Fix: none needed. The phase-lead capacitor is about 4.4% larger than drawn, which the filter
+  rows with the extracted cell include.
