@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps build test unit signoff demo characterise xi margins switch offset-sweep layout layout-png clean
+.PHONY: all deps build test unit signoff demo characterise xi margins switch offset-sweep node-tally layout layout-png clean
 
 all: build
 
@@ -37,7 +37,7 @@ layout-png: layout
 	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
 		-r layout/snapshot.py
 
-characterise: xi margins switch offset-sweep
+characterise: xi margins switch offset-sweep node-tally
 
 xi:
 	tools/characterise.sh xi tt,ss_cold,ff_hot 0,1
@@ -48,8 +48,11 @@ margins:
 switch:
 	tools/characterise.sh switch tt,ss_cold,ff_hot 0
 
-offset-sweep: layout
+offset-sweep:
 	tools/characterise.sh offset_sweep tt 0,1
+
+node-tally:
+	tools/characterise.sh node_tally tt,ss_cold,ff_hot 0,1
 
 clean:
 	rm -rf build spec
