@@ -58,15 +58,15 @@ xcp mirror inp slow_p vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.5
 xcq hold   vcm slow_p vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcn mirror inn slow_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcr hold   vcm slow_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsp1 slow_p vbn sp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58 ; 34 nA
-xsp2 sp1    vbn sp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xsp3 sp2    vbn sp3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xsp4 sp3    vbn sp4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsp1 slow_p vbn sp1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; 0.1 uA
+xsp2 sp1    vbn sp2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsp3 sp2    vbn sp3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsp4 sp3    vbn sp4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xspe sp4    en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsn1 slow_n vbn sn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xsn2 sn1    vbn sn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xsn3 sn2    vbn sn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xsn4 sn3    vbn sn4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsn1 slow_n vbn sn1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsn2 sn1    vbn sn2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsn3 sn2    vbn sn3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsn4 sn3    vbn sn4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xsne sn4    en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * Narrow mirror in strong inversion: it sits lower, closer to hold, which halves the systematic
 * offset from the drain voltage difference.

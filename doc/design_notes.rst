@@ -118,3 +118,15 @@ MIM edge capacitance
   leaves out.
 - Fix: none needed. The phase-lead capacitor is about 4.4% larger than drawn, which the filter
   rows with the extracted cell include.
+
+Slow common-mode tail after enable
+----------------------------------
+
+- Symptom: cm_settle read 10.6 mV at tt on the 20 kHz range (limit 10 mV). The output common
+  mode was still rising 200 us after enable.
+- Cause: the cmfb start-up source hands over about 10 mV below vcm, and the rest was left to
+  the integrating path, whose difference pairs ran at 34 nA against 4 pF of hold capacitance.
+- Fix: the integrating pairs' tails were tripled to 0.1 uA, which moves the integrator's zero up
+  three times. cm_settle went to 0.2 mV at tt, 1.1 mV at ff_hot and 0.001 mV at ss_cold on the
+  20 kHz range; pm_cmfb fell from 78.5 to 66.5 deg at tt on the 2 kHz range (``signoff sim
+  signoff/darter_quad.toml startup`` and ``cmfb_loop``, schematic cmfb with the extracted gm_cell).
