@@ -1,5 +1,5 @@
-* darter_quad tuning loop, opened at vc2 between tune_amp and the replica
-*loop tuning cell=tuning net=vc2 load=xrep:vc2
+* darter_quad tuning loop, opened at the gate of the vc2 driver in tune_amp
+*loop tuning cell=tune_amp net=vi load=xvf:g
 *check tuning_span 0.08 0.5 v(xdut.vc2)-v(xdut.vc1)
 *check node1_cm -0.05 0.05 (v(xdut.n1p)+v(xdut.n1n))/2-v(vcm)
 *check node2_cm -0.05 0.05 (v(xdut.n2p)+v(xdut.n2n))/2-v(vcm)
