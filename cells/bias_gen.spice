@@ -86,23 +86,121 @@ xbnre4 bnre3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.
 xbnroff vbnr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * TUNING CURRENT BIAS
-* Five units of the reference current source in tune_amp feed the vbt diode, so the ratio of the
-* two tuning currents is set by unit count at every corner.
-xbtu11 vbt vbp btu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu12 btu1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu21 vbt vbp btu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu22 btu2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu31 vbt vbp btu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu32 btu3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu41 vbt vbp btu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu42 btu4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu51 vbt vbp btu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xbtu52 btu5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+* Rx carries a PTAT current and a copy of ibias. The PTAT part drops a multiple of VT across Rx
+* (Rx/Rp is a ratio), the ibias part Ib Rx, which follows tc1 = -2.47e-3/K at typical. Vx is flat at
+* 27 C when Vptat/Vib = -tc1 (273.15 + 27) = 0.74, so 42% PTAT and 58% ibias; tc2 then leaves about
+* +0.8% at -40 C and +0.5% at 85 C. Only the ibias part follows the sheet, so G moves as Rs^-0.58.
+* The mix is set to 41% PTAT (46 nA of ibias, 32 nA PTAT at typical) because Iref itself falls
+* 1.7% from -40 C to 85 C.
+* G carries 0.41 of any error in Iref and Ib against ibias, so neither comes from vbp: a unit
+* copies vbp with a ratio that moves 6% over process. Each part is a count of units (two l 20 in
+* series) on a diode of the same units; the copies into vbt are 0.77 wide against 0.8, which
+* centres both ranges.
+xbtu1a vbt vbi btu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtu1b btu1 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtu2a vbt vbi btu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtu2b btu2 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtu3a vbt vbi btu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtu3b btu3 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtp1a vbt ptp btp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtp1b btp1 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtp2a vbt ptp btp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
+xbtp2b btp2 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=20 as=0.22 ad=0.22 ps=2.12 pd=2.12
 xbt1 vbt vbt bt1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbt2 bt1 vbt bt2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbt3 bt2 vbt bt3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbt4 bt3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbtoff vbt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* IBIAS UNIT LINE
+* A column of the reference diode stretched from four devices to sixteen gives 4/16 of ibias/3,
+* 79 nA, which five units share.
+xbis1 vbi vbn bis1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis2 bis1 vbn bis2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis3 bis2 vbn bis3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis4 bis3 vbn bis4 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis5 bis4 vbn bis5 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis6 bis5 vbn bis6 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis7 bis6 vbn bis7 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis8 bis7 vbn bis8 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis9 bis8 vbn bis9 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis10 bis9 vbn bis10 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis11 bis10 vbn bis11 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis12 bis11 vbn bis12 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis13 bis12 vbn bis13 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis14 bis13 vbn bis14 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis15 bis14 vbn bis15 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbis16 bis15 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbid1a vbi vbi bid1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid1b bid1 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid2a vbi vbi bid2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid2b bid2 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid3a vbi vbi bid3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid3b bid3 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid4a vbi vbi bid4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid4b bid4 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid5a vbi vbi bid5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbid5b bid5 vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xbioff vbi en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* PTAT CORE
+* Weak-inversion pair at 1 : 8 with a common bulk, so the source of the wide side sits at a fixed
+* multiple of VT (2.47 to 2.50 VT over the corners in the kit's model) over Rp, seventeen of Rx's
+* own segments: 67 nA at typical, four units on each side.
+xptd1a ptp ptp ptd1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd1b ptd1 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd2a ptp ptp ptd2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd2b ptd2 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd3a ptp ptp ptd3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd3b ptd3 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd4a ptp ptp ptd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptd4b ptd4 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm1a ptg ptp ptm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm1b ptm1 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm2a ptg ptp ptm2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm2b ptm2 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm3a ptg ptp ptm3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm3b ptm3 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm4a ptg ptp ptm4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xptm4b ptm4 ptp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xpta ptg ptg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* The cascode on vcm holds the wide side's drain near the diode's, so neither DIBL nor vdd moves
+* the ratio.
+xptc ptp vcm ptcd vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.6 pd=20.6
+xptb1 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb2 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb3 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb4 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb5 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb6 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb7 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptb8 ptcd ptg pts vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xptr1 pts ptr1 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr2 ptr1 ptr2 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr3 ptr2 ptr3 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr4 ptr3 ptr4 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr5 ptr4 ptr5 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr6 ptr5 ptr6 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr7 ptr6 ptr7 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr8 ptr7 ptr8 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr9 ptr8 ptr9 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr10 ptr9 ptr10 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr11 ptr10 ptr11 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr12 ptr11 ptr12 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr13 ptr12 ptr13 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr14 ptr13 ptr14 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr15 ptr14 ptr15 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr16 ptr15 ptr16 vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptr17 ptr16 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={18*xhigh_tc}
+xptoff ptp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xptgoff ptg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Start-up: a one-unit pull-up against a detector on ptg keeps the start device on until the
+* core conducts; it then sits in triode a few mV above vss.
+xpsu1 pss vbp psu vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xpsu2 psu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xpsd pss ptg vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.6 pd=20.6
+xpsoff pss enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpst ptp pss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * COMMON-MODE REFERENCE
 * A long stack in strong inversion keeps vcm near 1.04 V at every corner.
@@ -197,5 +295,8 @@ cwvbpr vbpr vss 150f
 cwvbcn vbcn vss 150f
 cwvbcp vbcp vss 150f
 cwvbt vbt vss 50f
+cwptp ptp vss 50f
+cwptg ptg vss 50f
+cwvbi vbi vss 50f
 cwvcm vcm vss 150f
 .ends bias_gen

@@ -26,22 +26,53 @@ xrtk2 rtk1 vbt rtk2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58
 xrtk3 rtk2 vbt rtk3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrtk4 rtk3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* IREF UNIT LINE
+* Iref is a count of the same units as the two parts of Irx, on a diode of five units that a
+* stretched column of the reference diode (4/16 of ibias/3, 83 nA) feeds.
+xius1 vbu vbn ius1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius2 ius1 vbn ius2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius3 ius2 vbn ius3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius4 ius3 vbn ius4 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius5 ius4 vbn ius5 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius6 ius5 vbn ius6 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius7 ius6 vbn ius7 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius8 ius7 vbn ius8 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius9 ius8 vbn ius9 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius10 ius9 vbn ius10 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius11 ius10 vbn ius11 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius12 ius11 vbn ius12 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius13 ius12 vbn ius13 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius14 ius13 vbn ius14 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius15 ius14 vbn ius15 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius16 ius15 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xiud1a vbu vbu iud1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud1b iud1 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud2a vbu vbu iud2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud2b iud2 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud3a vbu vbu iud3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud3b iud3 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud4a vbu vbu iud4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud4b iud4 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud5a vbu vbu iud5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud5b iud5 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiuoff vbu en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * CURRENT COMPARISON
 * Both replica outputs sit on equal nfet diodes, so they see the same voltage. Iref joins the
-* output that falls with G, five units of the vbt feed on the 20 kHz range and two on 2 kHz; the
-* idle units have their gates on vdd, where a drain switch would leak.
-xciu11 routn vbp ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu12 ciu1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu21 routn vbp ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu22 ciu2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+* output that falls with G, five units on the 20 kHz range and two on 2 kHz; the idle units have
+* their gates on vdd, where a drain switch would leak.
+xciu11 routn vbu ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu12 ciu1 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu21 routn vbu ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu22 ciu2 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu31 routn cig ciu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu32 ciu3 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu41 routn cig ciu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu42 ciu4 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu51 routn cig ciu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu52 ciu5 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xcign vbp rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcigp vbp rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcign vbu rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcigp vbu rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcigoff cig rsel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcdp1 routp routp cdp vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdp2 cdp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -147,4 +178,5 @@ xfasw fal fas vbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 
 * WIRE LOAD ESTIMATES
 cwvbf vbf vss 150f
+cwvbu vbu vss 100f
 .ends tune_amp
