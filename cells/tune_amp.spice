@@ -79,28 +79,37 @@ xcdp2 cdp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58
 xcdn1 routn routn cdn vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdn2 cdn routn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * The integrator takes the routn copy through a PMOS mirror and the routp copy directly,
-* so it collects Iref - G Irx Rx.
-xcmn1 cmg routn cmn vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcmn2 cmn routn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* so it collects Iref - G Irx Rx. On the 20 kHz range the replica's G and Iref are 2.5 times
+* higher, so both copies drop from 1.1 to 0.6 of the diode current and the loop keeps its
+* crossover near 13 kHz with a fixed integrator capacitance. Only the upper device of each b
+* section is switched at its gate; the lower one stays on, so no node is left floating. The b
+* sections are 0.5 wide because the kit's nfet_01v8 bin at w 0.42, l 20 stops ss runs (pclm < 0).
+xcmna1 cmg routn cmna vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmna2 cmna routn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmnb1 cmg cgn cmnb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcmnb2 cmnb routn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcgnn routn rselb cgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgnp routn rsel cgn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgnoff cgn rsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcmd1 cmg cmg cmd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmd2 cmd cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmoff cmg en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcmo1 vi cmg cmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmo2 cmo cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcmp1 vi routp cmp vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcmp2 cmp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmpa1 vi routp cmpa vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmpa2 cmpa routp vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmpb1 vi cgp cmpb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcmpb2 cmpb routp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcgpn routp rselb cgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgpp routp rsel cgp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgpoff cgp rsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * INTEGRATOR
 * Part of the integrator capacitance hangs on enb. With en low the node is held at vdd, so vc2
 * sits high and vc2 - vc1 is positive; the falling enb then drops it towards its settled level.
+* The capacitance is the same on both ranges, so a range change moves no charge onto vi.
 xcia vi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcib vi enb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* On the 20 kHz range the loop gain is 2.5 times higher; a further 1.1 pF keeps its crossover near
-* 13 kHz, below the poles of the replica and the mirrors.
-xcic vi cic sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xcics cic rsel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* On 2 kHz the far plate is tied to vi; left floating it would clamp on its junction and follow.
-xcico cic rselb vi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcipre vi en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VC2 DRIVER
