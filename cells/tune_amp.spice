@@ -26,50 +26,90 @@ xrtk2 rtk1 vbt rtk2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58
 xrtk3 rtk2 vbt rtk3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrtk4 rtk3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* IREF UNIT LINE
+* Iref is a count of the same units as the two parts of Irx, on a diode of five units that a
+* stretched column of the reference diode (4/16 of ibias/3, 83 nA) feeds.
+xius1 vbu vbn ius1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius2 ius1 vbn ius2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius3 ius2 vbn ius3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius4 ius3 vbn ius4 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius5 ius4 vbn ius5 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius6 ius5 vbn ius6 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius7 ius6 vbn ius7 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius8 ius7 vbn ius8 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius9 ius8 vbn ius9 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius10 ius9 vbn ius10 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius11 ius10 vbn ius11 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius12 ius11 vbn ius12 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius13 ius12 vbn ius13 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius14 ius13 vbn ius14 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius15 ius14 vbn ius15 vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xius16 ius15 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xiud1a vbu vbu iud1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud1b iud1 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud2a vbu vbu iud2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud2b iud2 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud3a vbu vbu iud3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud3b iud3 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud4a vbu vbu iud4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud4b iud4 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud5a vbu vbu iud5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiud5b iud5 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xiuoff vbu en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * CURRENT COMPARISON
 * Both replica outputs sit on equal nfet diodes, so they see the same voltage. Iref joins the
-* output that falls with G, five units of the vbt feed on the 20 kHz range and two on 2 kHz; the
-* idle units have their gates on vdd, where a drain switch would leak.
-xciu11 routn vbp ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu12 ciu1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu21 routn vbp ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu22 ciu2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+* output that falls with G, five units on the 20 kHz range and two on 2 kHz; the idle units have
+* their gates on vdd, where a drain switch would leak.
+xciu11 routn vbu ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu12 ciu1 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu21 routn vbu ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xciu22 ciu2 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu31 routn cig ciu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu32 ciu3 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu41 routn cig ciu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu42 ciu4 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu51 routn cig ciu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu52 ciu5 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xcign vbp rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcigp vbp rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcign vbu rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcigp vbu rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcigoff cig rsel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcdp1 routp routp cdp vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdp2 cdp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdn1 routn routn cdn vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdn2 cdn routn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * The integrator takes the routn copy through a PMOS mirror and the routp copy directly,
-* so it collects Iref - G Irx Rx.
-xcmn1 cmg routn cmn vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcmn2 cmn routn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* so it collects Iref - G Irx Rx. On the 20 kHz range the replica's G and Iref are 2.5 times
+* higher, so both copies drop from 1.1 to 0.6 of the diode current and the loop keeps its
+* crossover near 13 kHz with a fixed integrator capacitance. Only the upper device of each b
+* section is switched at its gate; the lower one stays on, so no node is left floating. The b
+* sections are 0.5 wide because the kit's nfet_01v8 bin at w 0.42, l 20 stops ss runs (pclm < 0).
+xcmna1 cmg routn cmna vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmna2 cmna routn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmnb1 cmg cgn cmnb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcmnb2 cmnb routn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcgnn routn rselb cgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgnp routn rsel cgn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgnoff cgn rsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcmd1 cmg cmg cmd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmd2 cmd cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmoff cmg en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcmo1 vi cmg cmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmo2 cmo cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcmp1 vi routp cmp vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcmp2 cmp routp vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcmpa1 vi routp cmpa vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmpa2 cmpa routp vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
+xcmpb1 vi cgp cmpb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcmpb2 cmpb routp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcgpn routp rselb cgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgpp routp rsel cgp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgpoff cgp rsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * INTEGRATOR
 * Part of the integrator capacitance hangs on enb. With en low the node is held at vdd, so vc2
 * sits high and vc2 - vc1 is positive; the falling enb then drops it towards its settled level.
+* The capacitance is the same on both ranges, so a range change moves no charge onto vi.
 xcia vi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcib vi enb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* On the 20 kHz range the loop gain is 2.5 times higher; a further 1.1 pF keeps its crossover near
-* 13 kHz, below the poles of the replica and the mirrors.
-xcic vi cic sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xcics cic rsel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* On 2 kHz the far plate is tied to vi; left floating it would clamp on its junction and follow.
-xcico cic rselb vi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcipre vi en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VC2 DRIVER
@@ -147,4 +187,5 @@ xfasw fal fas vbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 
 * WIRE LOAD ESTIMATES
 cwvbf vbf vss 150f
+cwvbu vbu vss 100f
 .ends tune_amp
