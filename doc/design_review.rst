@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had the requirements and the plan only.
 They worked concrete cases through it by hand, and each finding below changed the plan. A second
-reading of the revised plan added the cases R1 to R3. The last column names the bench, row or
+reading of the revised plan added the cases R1 to R3, and a reading of the first landed filter
+added R4 to R8. The cases R9 to R14 came up while the corners were closed. The last column names the bench, row or
 characterisation run that covers each case, or says that its part is not built yet.
 
 .. list-table::
@@ -101,12 +102,95 @@ characterisation run that covers each case, or says that its part is not built y
        tuning loop.
      - high
      - The start-up clamp in tune_amp keeps vc2 - vc1 positive whenever the block is powered.
-     - ``make supply`` (runs/supply_start.txt: supply ramp from 0 with en tied to it, then a
-       10 us dip to 1.0 V, printing the lowest vc2 - vc1); not in CI, since one run takes over
-       20 minutes at tt (signoff/pending)
+     - supply bench (ramp from 0 with en and rsel tied to the supply, then a 10 us dip to
+       1.0 V): project row supply_tuning, lowest vc2 - vc1 at least 20 mV, at every corner on
+       both ranges
    * - R3
      - Rows 1 to 6 are judged with the schematic gm_cell, not the extracted one.
      - high
-     - Once gm_cell is drawn, its extracted netlist goes into all nine instances of the filter
-       benches at every corner.
-     - not yet built (drawn gm_cell on signoff/pending)
+     - gm_cell is drawn (layout/gm_cell.py), and its extracted netlist (capacitance only) is in
+       all nine instances of every filter bench at every corner.
+     - every filter row of signoff/darter_quad.toml; signoff/gm_cell.toml (drc, lvs, pex and
+       cell_thd)
+   * - R4
+     - With the resistor's coefficient cancelled the 20 kHz range still spans 14.7 to 27.2 kHz,
+       because the fixed phase-lead capacitor cancels a follower-loop pole that moves with
+       process, supply and temperature.
+     - high
+     - The resistor's coefficient is cancelled first, by the shaped tuning current in bias_gen,
+       which keeps the 20 kHz range inside its window with the present cell. A follower loop
+       with its pole far out and no phase-lead capacitor is still open (signoff/pending).
+     - rows cutoff_20k and cutoff_2k at every corner; characterise/cell_corners.toml (ac with the
+       coefficient held typical); the crossings (runs/crossings.txt)
+   * - R5
+     - More mirror current and area make the offset worse, since a mirror's error current is
+       A_VT sqrt(2 beta' I) / L.
+     - high
+     - Open: the cell is unchanged, and the offset row stays on signoff/pending with its
+       figure.
+     - row offset on both ranges; ``make offset-sweep`` (runs/offset_sweep.txt)
+   * - R6
+     - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
+       with the nodes when they are grounded.
+     - medium
+     - No change needed: the cmfb start-up sources recharge the nodes well inside 200 us.
+     - project rows range_cm and range_tuning (range_change bench) at every corner, both
+       directions
+   * - R7
+     - Range change 2 kHz to 20 kHz: grounding the far plate of the switched integrator
+       capacitor in tune_amp drops vc2 onto its clamp.
+     - medium
+     - The integrator capacitance is fixed and the loop gain steps with the range through the
+       integrator's input copies. The step of vi at the range change fell from -356 mV to
+       -23 mV at tt (runs/tuning_loop.txt).
+     - project rows range_cm and range_tuning at every corner, both directions
+   * - R8
+     - The noise budget of xi = 12 is below what the quad alone gives (about 7 at tt, 9.5 at
+       ss_cold).
+     - medium
+     - Open: noise_20k stays on signoff/pending with its figure.
+     - row noise_20k at every corner; ``make xi`` (runs/xi.txt)
+   * - R9
+     - Opened at cmc, each common-mode loop has a right-half-plane pole, because the termination
+       cell feeds its own input common mode back positively; the probe can give no margin.
+     - high
+     - The loop is opened at the node itself, in common mode, between the cell outputs and
+       everything that senses the node. The termination cell's feedback is then inside the
+       measured loop gain and the opened circuit is stable.
+     - row pm_cmfb (cmfb_loop bench) at every corner on both ranges; tests of the common-mode
+       probe in tests/test_loop_probe.py
+   * - R10
+     - Opened at vc2 on the 2 kHz range, the tuning loop has a right-half-plane pole.
+     - high
+     - The loop is opened at the gate of the vc2 driver (xvf), where every path back to
+       the integrator lies inside the measured loop gain, so the opened circuit is stable.
+     - row pm_tuning (tuning_loop bench) at every corner on both ranges
+   * - R11
+     - The supply start-up run stalled for 40 CPU minutes at tt, and its lowest vc2 - vc1 at
+       ss_cold was +2.2 mV.
+     - high
+     - The stall was the simulator's: model nodes with no capacitance near 0 V (design notes).
+       The bench sets 1 fF on every node and runs in CI. The lowest vc2 - vc1 at ss_cold is still 2.7 mV, so supply_tuning
+       stays on signoff/pending.
+     - project rows supply_ramp_cm, supply_dip_cm and supply_tuning at every corner on both
+       ranges
+   * - R12
+     - Supply rejection read without mismatch shows only numerical residue (217 dB).
+     - low
+     - Supply rejection is read on the 30 fixed-seed mismatch samples.
+     - stretch row psrr_mismatch (psrr bench, 30 samples, both ranges)
+   * - R13
+     - The phase-lead capacitors leave a stopband shoulder near -45 dB from 100 to 300 kHz on the
+       20 kHz range.
+     - medium
+     - Open with the follower loop. The shoulder stays below the -40 dB of
+       function_stop at every corner and crossing (runs/crossings.txt).
+     - the ac bench prints stopband_db (highest gain from ten times the cutoff to 1 MHz); stretch
+       row stopband
+   * - R14
+     - A block that works at the three corners fails at a crossing the ranges allow (slow and
+       cold, fast and hot at 1.62 V, passives against transistors, typical at the temperature
+       ends).
+     - medium
+     - Each block's shortest bench was run once at every crossing.
+     - characterise/crossings.toml, runs/crossings.txt

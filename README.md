@@ -79,23 +79,27 @@ Notes on the table:
 
 ## Use
 
-The project needs ngspice (45), the sky130A PDK under `PDK_ROOT`, python3 with numpy and pytest,
-and the sign-off command `signoff`, which is installed on the design machines and is required.
-Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
-met everything except the items in `signoff/pending`.
+The project needs ngspice (45), the sky130A PDK under `PDK_ROOT`, KLayout's Python module, and
+the sign-off command `signoff`, which is installed on the design machines and is required. Only a
+run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has met
+everything except the items in `signoff/pending`. Both commands below install the Python
+packages they import (numpy, pytest, matplotlib, klayout) with pip first.
 
-Run the filter at typical and write its frequency response to `doc/frequency_response.png`
-(the plot needs matplotlib):
+Draw gm_cell, run the filter at typical and write its frequency response to
+`doc/frequency_response.png`:
 
     make demo
 
-Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (unit tests of the loop probe, then `signoff run` on every configuration in
+`signoff/`):
 
     make test
 
-The characterisation runs of the design review are make targets that write to `runs/`.
-`make characterise` runs the xi, saturation-margin and switch runs. `make supply` runs the
-supply start-up run, which takes over 20 minutes a point at tt and ff_hot.
+`signoff/darter_quad.toml` judges the filter with the extracted gm_cell in all nine places, and
+`signoff/gm_cell.toml` judges the drawn cell alone (DRC, LVS, extraction and its THD row).
+`make layout` writes build/gds/gm_cell.gds and `make layout-png` the layout picture. The
+characterisation runs are make targets that write to `runs/`: `make characterise` runs the xi,
+saturation-margin, switch, cell-offset and node-tally runs.
 
 ## Layout of the project
 
@@ -107,4 +111,5 @@ supply start-up run, which takes over 20 minutes a point at tt and ff_hot.
 | characterise/ | decks and configuration of the characterisation runs |
 | runs/ | recorded characterisation and sign-off figures, each with the command that made it |
 | doc/ | design review table, design notes and plots |
-| tests/ | unit tests of the loop probe and their test decks |
+| layout/ | the klayout.db script that draws gm_cell, and the script of its picture |
+| tests/ | unit tests of the loop probe, their test decks and the planted faults |
