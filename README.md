@@ -2,7 +2,7 @@
 
 darter-quad is the anti-aliasing filter of a vibration channel on SKY130. It is a fully
 differential third-order Butterworth low-pass built as a Gm-C ladder, with a 20 kHz and a 2 kHz
-range chosen by one pin, and it draws about 31 uW at 1.8 V. Every transconductor is the
+range chosen by one pin, and it draws 32 uW at 1.8 V. Every transconductor is the
 four-transistor triode quad of nfet_01v8 devices with two source-follower loops holding its drains
 equal, so G = K (vc2 - vc1) ("New CMOS Fully-Differential Transconductor and Application to a
 Fully-Differential Gm-C Filter", section II). A replica cell and a res_xhigh_po reference set
@@ -26,43 +26,49 @@ vc2 - vc1, and each node has its own common-mode loop.
 
 ## Results
 
-All figures below are from the schematic netlists (no layout is drawn yet), from the sign-off run
-recorded in runs/signoff_table.md (`signoff run signoff/darter_quad.toml` in `.ci/run`, corners
-tt, ss_cold and ff_hot). The one-cell figure comes from `make xi` (runs/xi.txt).
+The filter figures are from the sign-off run recorded in runs/signoff_table.md
+(`signoff run signoff/darter_quad.toml`, corners tt, ss_cold and ff_hot). Every instance of
+gm_cell is its extracted layout (capacitance only); bias_gen, tuning, cmfb and node_cap are
+simulated from their schematics. The one-cell figures come from `signoff run
+signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cell).
 
 | figure | limit | tt, 20 kHz | tt, 2 kHz | worst corner | status |
 |---|---|---|---|---|---|
-| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.08 dB | -0.04 dB | -0.21 dB (ss_cold, 20 kHz) | met |
-| gain of a tone at 10 fc, from enable | at most -40 dB | -48.1 dB | -59.1 dB | -44.8 dB (ff_hot, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.5 kHz | 1.94 kHz | 12.2 kHz (ss_cold), 32.0 kHz (ff_hot) | open |
-| DC gain | -0.5 to 0.5 dB | -0.007 dB | -0.010 dB | -0.016 dB (ff_hot, 2 kHz) | met |
-| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.27 dB (ff_hot, 20 kHz) | met |
-| THD, 300 mVpp out, 4 kHz | at most -40 dBc | -60.6 dBc | | -51.0 dBc (ff_hot) | met |
-| output noise (.noise) | 150 uV, 300 uV | 163 uV | 96 uV | 178 uV (ss_cold, 20 kHz) | open (20 kHz) |
-| power, reference included | at most 60 uW | 30.9 uW | | tt only | met |
-| follower-loop phase margin | at least 50 deg | 62.5 deg | 51.7 deg | 48.0 deg (ss_cold, 2 kHz) | open |
-| tuning-loop phase margin | at least 50 deg | 75.2 deg | no figure | 75.2 deg (tt, 20 kHz); no figure at ff_hot, 2 kHz | open |
-| common-mode loop phase margin | at least 50 deg | no figure | no figure | 95.7 deg (ff_hot, 2 kHz only) | open |
-| output common mode 200 us after enable | at most 10 mV | 10.3 mV | 3.1 mV | 10.3 mV (tt, 20 kHz) | open |
-| input offset, sigma of 30 samples | at most 3 mV | 4.0 mV | 5.6 mV | tt only | open |
-| supply rejection at 1 kHz (stretch) | at least 40 dB | 217 dB | | 207 dB | see note |
-| noise factor xi of one cell | budget 12 | 25.5 | 25.7 | 42.9 (ss_cold, 20 kHz) | over budget |
+| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.07 dB | -0.04 dB | -0.17 dB (ss_cold, 20 kHz) | met |
+| gain of a tone at 10 fc, from enable | at most -40 dB | -48.5 dB | -58.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.4 kHz | 1.95 kHz | 15.26 and 23.93 kHz, 1617 and 2261 Hz (ss_cold, ff_hot) | met |
+| DC gain | -0.5 to 0.5 dB | -0.004 dB | -0.008 dB | -0.022 dB (ff_hot, 2 kHz) | met |
+| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.09 dB (ff_hot, 20 kHz) | met |
+| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -58.6 dBc | | -56.3 dBc (ff_hot) | met |
+| output noise (.noise) | 150 uV, 300 uV | 160 uV | 95 uV | 173 uV (ff_hot, 20 kHz) | open (20 kHz) |
+| power, reference included | at most 60 uW | 32.3 uW | | tt only | met |
+| follower-loop phase margin | at least 50 deg | no figure | no figure | 48 deg (ss_cold, 2 kHz, schematic cell, earlier run) | open |
+| tuning-loop phase margin | at least 50 deg | | | 76.1 deg (ff_hot, 20 kHz) | met |
+| common-mode loop phase margin | at least 50 deg | | | 66.6 deg (tt, 2 kHz) | met |
+| output common mode 200 us after enable | at most 10 mV | | | 5.5 mV (ff_hot, 20 kHz) | met |
+| input offset, sigma of 30 samples | at most 3 mV | 3.3 mV | 4.9 mV | tt only | open |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | | | 0.53 mV (ss_cold), 0.07% (tt) | met |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 1.9 mV (ss_cold, 2 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 68 mV | | 4.4 mV (ss_cold, 2 kHz) | open |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 62.8 dB (tt, 2 kHz) | met |
+| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -48.7 dB | -59.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
+| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -59.5 dBc | -57.1 dBc | -48.3 dBc (ff_hot, 2 kHz) | met |
+| area of the drawn gm_cell | | 13,376 um2 | | | |
 
 ![Frequency response at tt](doc/frequency_response.png)
 
-The plot is made by `make demo` (ac bench, schematic, tt). On the 20 kHz range the stopband
-flattens near -45 dB around 200 kHz, where the phase-lead path keeps G from rolling off above the
-follower-loop pole.
+The plot is made by `make demo` (ac bench, extracted gm_cell, tt).
+
+![Layout of gm_cell](doc/gm_cell_layout.png)
 
 Notes on the table:
 
-- The loop probe gives no margin where the loop, opened at the named point, has a
-  right-half-plane pole. That is the case for the common-mode loops at most corners and for the
-  tuning loop on the 2 kHz range at tt and ff_hot (doc/design_notes.rst). These rows stay open.
-- Supply rejection is read without mismatch, so the differential output only sees numerical
-  residue. The figure says nothing about a real part.
-- The cutoff misses at ss_cold and ff_hot come from the temperature coefficient of Rx, which the
-  tuning current does not cancel yet.
+- The resistor's temperature coefficient, which ngspice drops and the corners restore through
+  xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
+  with copies of ibias. The cutoff then holds inside its window at every corner and at the
+  crossings of characterise/crossings.toml (runs/crossings.txt, schematic gm_cell).
+- The follower-loop probe opens the loop at the shunt cascode by its device name, which the
+  extracted netlist does not keep, so that row has no figure with the drawn cell.
 - Every open item, with its reason, is in `signoff/pending`.
 
 ## Pins
