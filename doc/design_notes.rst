@@ -127,6 +127,51 @@ Slow common-mode tail after enable
 - Cause: the cmfb start-up source hands over about 10 mV below vcm, and the rest was left to
   the integrating path, whose difference pairs ran at 34 nA against 4 pF of hold capacitance.
 - Fix: the integrating pairs' tails were tripled to 0.1 uA, which moves the integrator's zero up
-  three times. cm_settle went to 0.2 mV at tt, 1.1 mV at ff_hot and 0.001 mV at ss_cold on the
-  20 kHz range; pm_cmfb fell from 78.5 to 66.5 deg at tt on the 2 kHz range (``signoff sim
-  signoff/darter_quad.toml startup`` and ``cmfb_loop``, schematic cmfb with the extracted gm_cell).
+  three times. With the shaped tuning current in place, cm_settle reads 5.5 mV worst (ff_hot,
+  20 kHz range) and pm_cmfb 66.6 deg worst (tt, 2 kHz range), from the sign-off run in
+  runs/signoff_table.md (extracted gm_cell).
+
+Tuning that follows the resistor's temperature coefficient
+----------------------------------------------------------
+
+- Symptom: the cutoff read 12.2 kHz at ss_cold and 32.0 kHz at ff_hot on the 20 kHz range.
+- Cause: vbt was a plain copy of ibias, so G followed Rx and its restored coefficient of
+  -2.47e-3 per K.
+- Fix: Irx is a PTAT current from a weak-inversion pair over res_xhigh_po segments, mixed with
+  a copy of ibias (41% PTAT). G Rx referred to 25 C then holds within 1% from -40 to 85 C at tt
+  (runs/tuning_shaping.txt, schematic).
+
+Unit currents on diodes of another width
+----------------------------------------
+
+- Symptom: with the first PTAT core the 20 kHz cutoff read 14.74 kHz at ss_cold
+  (runs/tuning_attempts.txt, attempt 1).
+- Cause: a stacked vbp unit of w 0.8 copied the w 2.5 diode 8% low at ss_cold, because the two
+  widths fall in different model bins, and G kept 0.42 of that error.
+- Fix: Iref, Ib and the PTAT copies are counted in identical units on diodes of the same units.
+
+Tuning loop opened at vc2 has a right-half-plane pole
+-----------------------------------------------------
+
+- Symptom: the loop probe gave no margin on the 2 kHz range at tt and ff_hot (loop gain -331 at
+  DC).
+- Cause: opened at vc2, the path from vc2 through the vbf replica to the replica's followers
+  still reached the integrator and closed a weak positive loop around it.
+- Fix: the loop is opened at the gate of the vc2 driver, where every path from vc2 back to vi
+  lies inside the measured loop. The margin reads 76.1 to 77.6 deg (runs/signoff_table.md).
+
+Switched integrator capacitor in tune_amp
+-----------------------------------------
+
+- Symptom: at a range change from 2 kHz to 20 kHz, vi stepped by -356 mV and vc2 - vc1 fell by
+  half for about 31 us (runs/tuning_loop.txt).
+- Cause: charge sharing into the far plate of the switched capacitor as it was grounded.
+- Fix: the integrator capacitance is fixed, and the loop gain steps with the range through the
+  integrator's input copies. The vi step fell to -23 mV at tt.
+
+A narrow long nfet with no usable model at ss
+---------------------------------------------
+
+- Symptom: every ss run of an early bias_gen stopped with every node shown as nan.
+- Cause: nfet_01v8 at w 0.42, l 20 takes a model bin whose pclm is negative at ss.
+- Fix: those devices were made 0.5 um wide.
