@@ -52,7 +52,7 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 | lowest vc2 - vc1 through ramp and dip | at least 20 mV | 68 mV | | 4.4 mV (ss_cold, 2 kHz) | open |
 | supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 62.8 dB (tt, 2 kHz) | met |
 | stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -48.7 dB | -59.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
-| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -59.5 dBc | -57.1 dBc | -48.3 dBc (ff_hot, 2 kHz) | met |
+| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | | | -54.4 dBc (ff_hot, 2 kHz) | met |
 | area of the drawn gm_cell | | 13,376 um2 | | | |
 
 ![Frequency response at tt](doc/frequency_response.png)

@@ -1,4 +1,4 @@
-Written by `signoff run signoff/darter_quad.toml -j 6` on 2026-12-24, commit 40aa288 with the pending list and documents changed after it; extracted gm_cell (capacitance only) in all nine places, the other blocks from their schematics; 2038 s for the spec group on 8 cores shared with another run. Copied from build/signoff/darter_quad/spec/table.md, where 'on the schematic' means that the other blocks have no layout.
+Written by `signoff run signoff/darter_quad.toml -j 6` on 2026-12-24, commit 40aa288 with the pending list and documents changed after it; extracted gm_cell (capacitance only) in all nine places, the other blocks from their schematics; 2038 s for the spec group on 8 cores shared with another run. Copied from build/signoff/darter_quad/spec/table.md, where 'on the schematic' means that the other blocks have no layout. The same figures came out of `.ci/run` in a clean clone of commit 44c6654 (darter_quad spec group 1884 s, whole run 1899 s; gm_cell 15 s, SIGNOFF PASS with cell_thd -61.4 to -54.4 dBc).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
