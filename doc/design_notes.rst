@@ -55,9 +55,10 @@ Common-mode loops opened at cmc have a right-half-plane pole
   injects equal voltage steps and a shared current into both sides. The opened circuit then has
   no right-half-plane pole, because the termination cell's own positive feedback runs through
   the cut and is part of the measured loop gain. The margin is that of the whole common-mode loop
-  of the node, cmfb and termination together. It reads 78.5 deg worst (tt, 2 kHz range) on the
-  schematic gm_cell, from ``signoff sim signoff/darter_quad.toml cmfb_loop`` at tt, ss_cold and
-  ff_hot on both ranges.
+  of the node, cmfb and termination together. It read 78.5 deg worst (tt, 2 kHz range) with the
+  schematic gm_cell (``signoff sim signoff/darter_quad.toml cmfb_loop`` at every corner and
+  range), and 66.6 deg worst with the extracted cell and the faster cmfb integrator
+  (runs/signoff_table.md).
 
 Measures evaluated twice
 ------------------------

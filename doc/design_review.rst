@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had the requirements and the plan only.
 They worked concrete cases through it by hand, and each finding below changed the plan. A second
 reading of the revised plan added the cases R1 to R3, and a reading of the first landed filter
-added R4 to R8. The cases R9 to R14 came up while the corners were closed. The last column names the bench, row or
-characterisation run that covers each case, or says that its part is not built yet.
+added R4 to R8. The cases R9 to R14 came up while the corners were closed. The last column names
+the bench, row or characterisation run that covers each case, or says that its part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -120,20 +120,21 @@ characterisation run that covers each case, or says that its part is not built y
      - The resistor's coefficient is cancelled first, by the shaped tuning current in bias_gen,
        which keeps the 20 kHz range inside its window with the present cell. A follower loop
        with its pole far out and no phase-lead capacitor is still open (signoff/pending).
-     - rows cutoff_20k and cutoff_2k at every corner; characterise/cell_corners.toml (ac with the
-       coefficient held typical); the crossings (runs/crossings.txt)
+     - rows cutoff_20k and cutoff_2k at every corner; the ac bench at the crossings
+       (runs/crossings.txt)
    * - R5
      - More mirror current and area make the offset worse, since a mirror's error current is
        A_VT sqrt(2 beta' I) / L.
      - high
      - Open: the cell is unchanged, and the offset row stays on signoff/pending with its
        figure.
-     - row offset on both ranges; ``make offset-sweep`` (runs/offset_sweep.txt)
+     - row offset on both ranges; ``make offset-sweep`` (built, not yet recorded)
    * - R6
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
        with the nodes when they are grounded.
      - medium
-     - No change needed: the cmfb start-up sources recharge the nodes well inside 200 us.
+     - No change: the range-change rows are met at every corner in both directions, 0.53 mV
+       and 0.07% worst (runs/signoff_table.md).
      - project rows range_cm and range_tuning (range_change bench) at every corner, both
        directions
    * - R7
@@ -170,8 +171,8 @@ characterisation run that covers each case, or says that its part is not built y
        ss_cold was +2.2 mV.
      - high
      - The stall was the simulator's: model nodes with no capacitance near 0 V (design notes).
-       The bench sets 1 fF on every node and runs in CI. The lowest vc2 - vc1 at ss_cold is still 2.7 mV, so supply_tuning
-       stays on signoff/pending.
+       The bench sets 1 fF on every node and runs in CI. The lowest vc2 - vc1 at ss_cold is
+       still 4.4 mV (runs/signoff_table.md), so supply_tuning stays on signoff/pending.
      - project rows supply_ramp_cm, supply_dip_cm and supply_tuning at every corner on both
        ranges
    * - R12
@@ -192,5 +193,7 @@ characterisation run that covers each case, or says that its part is not built y
        cold, fast and hot at 1.62 V, passives against transistors, typical at the temperature
        ends).
      - medium
-     - Each block's shortest bench was run once at every crossing.
-     - characterise/crossings.toml, runs/crossings.txt
+     - The ac and tuning_loop benches were run at every crossing. The cmfb, follower and cell
+       benches were not, and tuning_loop gave no figure at tt_hot on the 2 kHz range
+       (signoff/pending).
+     - characterise/crossings.toml, runs/crossings.txt (schematic gm_cell)
