@@ -1,10 +1,12 @@
 * darter_quad source-follower loops of the input and termination cells of node 1
-*loop input1_p cell=gm_cell path=xdut.xin1 net=dp driver=xspc:d
-*loop input1_n cell=gm_cell path=xdut.xin1 net=dn driver=xsnc:d
-*loop input2_p cell=gm_cell path=xdut.xin2 net=dp driver=xspc:d
-*loop input2_n cell=gm_cell path=xdut.xin2 net=dn driver=xsnc:d
-*loop termination_p cell=gm_cell path=xdut.xt1 net=dp driver=xspc:d
-*loop termination_n cell=gm_cell path=xdut.xt1 net=dn driver=xsnc:d
+* Each loop is opened at the follower's drain, ahead of the shunt and mirror gates. The extracted
+* cell numbers its devices afresh, so the gates are found by net and pin, not by name.
+*loop input1_p cell=gm_cell path=xdut.xin1 net=fp load=*:g
+*loop input1_n cell=gm_cell path=xdut.xin1 net=fn load=*:g
+*loop input2_p cell=gm_cell path=xdut.xin2 net=fp load=*:g
+*loop input2_n cell=gm_cell path=xdut.xin2 net=fn load=*:g
+*loop termination_p cell=gm_cell path=xdut.xt1 net=fp load=*:g
+*loop termination_n cell=gm_cell path=xdut.xt1 net=fn load=*:g
 *check tuning_span 0.08 0.5 v(xdut.vc2)-v(xdut.vc1)
 *check node1_cm -0.05 0.05 (v(xdut.n1p)+v(xdut.n1n))/2-v(vcm)
 *check node2_cm -0.05 0.05 (v(xdut.n2p)+v(xdut.n2n))/2-v(vcm)

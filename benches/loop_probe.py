@@ -440,6 +440,28 @@ def pin_position(subckts, tokens, pin, loop):
     return positions[ports.index(pin)]
 
 
+def move_every_pin(body, subckts, pin, loop, moved):
+    """Move pin PIN of every element on a loop net; extracted netlists number their devices."""
+    used = set()
+    for tokens in body:
+        if tokens[0].startswith("."):
+            continue
+        positions, child = element_nodes(tokens)
+        named = (child is not None and (child in subckts or KIT_MOS.match(child))) or \
+            tokens[0][0].lower() == "m"
+        if not named:
+            continue
+        ports = subckts[child].ports if child in subckts else MOS_PINS
+        if pin not in ports or ports.index(pin) >= len(positions):
+            continue
+        position = positions[ports.index(pin)]
+        net = tokens[position].lower()
+        if net in loop.nets:
+            tokens[position] = moved[net]
+            used.add(net)
+    return used
+
+
 def insert_probe(subckt, body, probe, subckts):
     loop = probe.loop
     nets = subckt.nets()
@@ -458,6 +480,9 @@ def insert_probe(subckt, body, probe, subckts):
     elements = {tokens[0].lower(): tokens for tokens in body}
     used = set()
     for instance, pin in loop.pins:
+        if instance == "*":
+            used.update(move_every_pin(body, subckts, pin, loop, moved))
+            continue
         tokens = elements.get(instance)
         if tokens is None:
             raise ProbeError(f"loop {loop.name}: no element {instance} in {subckt.name}")

@@ -94,6 +94,18 @@ def test_common_mode_pair(tmp_path, case):
     assert values["ugf_hz"] == pytest.approx(crossover, rel=0.02)
 
 
+
+def test_every_gate_on_the_net(tmp_path):
+    values = only_loop(run("two_pole_gates.cir", tmp_path))
+    crossover, margin = two_pole_answer(1000, ONE_POLE_HZ, SLOW_POLE_HZ)
+    assert values["dc_gain_db"] == pytest.approx(60.0, abs=0.05)
+    assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert values["ugf_hz"] == pytest.approx(crossover, rel=0.02)
+    copies = (tmp_path / "loop_probed.spice").read_text().lower()
+    assert re.search(r"^xfirst_a n1 n0_probe1 half_stage$", copies, re.MULTILINE)
+    assert re.search(r"^xfirst_b n1 n0_probe1 half_stage$", copies, re.MULTILINE)
+    assert re.search(r"^xbystander n2 n1 half_stage$", copies, re.MULTILINE)
+
 def test_worst_of_several_crossings(tmp_path):
     result = run("resonant.cir", tmp_path)
     values = only_loop(result)
@@ -181,6 +193,7 @@ def test_header_is_included(tmp_path):
     ("pin_elsewhere.cir", "pin gout:2 is on net 0, not n"),
     ("pair_wrong_net.cir", "pin rm:1 is on net m, not p or n"),
     ("pair_one_side.cir", "no listed pin is on net n"),
+    ("no_gate_on_net.cir", "no listed pin is on net n0"),
     ("ambiguous_path.cir", "has 2 instances"),
     ("missing_include.cir", "not_there.spice does not exist"),
     ("unknown_subckt.cir", "unknown subckt"),
