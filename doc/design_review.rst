@@ -36,9 +36,10 @@ the bench, row or characterisation run that covers each case, or says that its p
        moves from 0.67 to 1.48 of typical over temperature.
      - high
      - The corners restore it through xhigh_tc on every res_xhigh_po length. The tuning current
-       shaped against it is not yet built (a plain copy of ibias stands in).
-     - rows cutoff_20k and cutoff_2k at ss_cold and ff_hot carry xhigh_tc; the shaped current is
-       on signoff/pending
+       in bias_gen mixes a PTAT core over res_xhigh_po with ibias copies, so that G keeps the
+       resistor's conductance over process while the restored coefficient is cancelled.
+     - rows cutoff_20k and cutoff_2k at ss_cold and ff_hot carry xhigh_tc; tuning_shaping and
+       ac at the eight crossings (runs/tuning_shaping.txt, runs/crossings.txt)
    * - DR4
      - A series range switch at the node has 150 kohm to 1.3 Mohm at ss_cold and drops the 2 kHz
        cutoff by up to 39%.
