@@ -59,18 +59,20 @@ xiuoff vbu en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=
 
 * CURRENT COMPARISON
 * Both replica outputs sit on equal nfet diodes, so they see the same voltage. Iref joins the
-* output that falls with G, five units on the 20 kHz range and two on 2 kHz; the idle units have
-* their gates on vdd, where a drain switch would leak.
+* output that falls with G, five units on the 20 kHz range and two on 2 kHz. An idle unit has
+* the gate of its output device on vdd, where a drain switch would leak, and its supply device
+* on vbu, which holds the midpoint at vdd. Left to pA of leakage, the midpoint moved by mV
+* between two solutions of the same state.
 xciu11 routn vbu ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu12 ciu1 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu21 routn vbu ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu22 ciu2 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu31 routn cig ciu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu32 ciu3 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu32 ciu3 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu41 routn cig ciu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu42 ciu4 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu42 ciu4 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xciu51 routn cig ciu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu52 ciu5 cig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu52 ciu5 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
 xcign vbu rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcigp vbu rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcigoff cig rsel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
