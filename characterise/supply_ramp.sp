@@ -3,6 +3,10 @@
 .param tramp=20u tend=150u
 .include ../benches/fixture.spice
 
+* One femtofarad on every node keeps the time step up while the supply is near 0 V, as in the
+* supply bench.
+.option cshunt=1f
+
 * The supply ramps from 0 and en follows it, so the integrator is never precharged by en.
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 een en_drive 0 vdd 0 1
