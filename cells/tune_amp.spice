@@ -111,7 +111,8 @@ xcgpoff cgp rsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps
 * sits high and vc2 - vc1 is positive; the falling enb then drops it towards its settled level.
 * The capacitance is the same on both ranges, so a range change moves no charge onto vi.
 * The other part hangs on vdd, so with en tied to the supply vi follows 0.45 of the ramp and
-* starts near its settled level instead of at vss.
+* starts near its settled level instead of at vss. It also couples the supply onto vi, where the
+* loop removes ripple only well below its 10 kHz crossover, and a supply dip pulls vc2 down with it.
 xcia vi vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcib vi enb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcipre vi en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
