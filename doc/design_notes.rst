@@ -176,3 +176,38 @@ A narrow long nfet with no usable model at ss
 - Symptom: every ss run of an early bias_gen stopped with every node shown as nan.
 - Cause: nfet_01v8 at w 0.42, l 20 takes a model bin whose pclm is negative at ss.
 - Fix: those devices were made 0.5 um wide.
+
+Tuning collapse on a supply ramp with en tied to vdd
+----------------------------------------------------
+
+- Symptom: with en tied to vdd, the lowest vc2 - vc1 through the supply ramp was 4.4 mV at
+  ss_cold on the 2 kHz range (supply bench, extracted gm_cell).
+- Cause: both integrator capacitors of tune_amp sat on vss, so the integrator node vi started
+  from vss while the supply rose, and only the start-up clamp held vc2 above vc1.
+- Fix: capacitor xcia hangs on vdd, so vi follows about 0.45 of a ramp. The ramp now stays above
+  96 mV at ss_cold, and the lowest point of the run is 64.6 mV, in the 10 us dip to 1.0 V
+  (runs/tuning_supply_ramp.txt). The same capacitor couples the supply onto vi, which lowers the
+  worst supply rejection on the 30 mismatch samples from 62.8 dB to 54.5 dB (tt, 2 kHz range),
+  still inside the 40 dB stretch row.
+
+Idle reference units held by leakage
+------------------------------------
+
+- Symptom: the tuning-loop probe gave no figure at the tt_hot crossing on the 2 kHz range ("the
+  sweep pass found another operating point", first node ciu3).
+- Cause: on that range three reference units of tune_amp are idle, and their midpoints were tied
+  to nothing but picoamperes of leakage. They landed 1.6 mV apart in the probe's two passes while
+  vc2 and vi agreed within 1 uV.
+- Fix: the supply device of each idle unit is biased from vbu, and only the output device is
+  switched, as in the b sections of the integrator copies. The margin at that crossing reads
+  79.0 deg with the extracted cell (runs/crossings.txt).
+
+Supply bench crawling at 85 C with the schematic cell
+-----------------------------------------------------
+
+- Symptom: the supply bench at tt_hot hit its 30 minute limit on both ranges when the crossings
+  simulated the schematic gm_cell.
+- Cause: the schematic cell has no wire capacitance, so the transistor-stack midpoints near 0 V
+  took about 30 Newton iterations a step.
+- Fix: the crossings simulate the extracted cell, as the sign-off does, and the supply-ramp deck
+  sets the supply bench's 1 fF node shunt.
