@@ -60,8 +60,8 @@ the bench, row or characterisation run that covers each case, or says that its p
      - high
      - vc2 - vc1 near 200 mV on both ranges (quad width switched), quad drains between vc1 and
        vc2 so that mirrors carry only the shunt bias.
-     - row offset (30 seeded samples on each range); the run of offset and drain-to-input gain
-       against vc2 - vc1 is not yet built (signoff/pending)
+     - row offset (30 seeded samples on each range); ``make offset-sweep`` (offset and
+       drain-to-input gain of one cell against vc2 - vc1, runs/offset_sweep.txt)
    * - DR7
      - A 40 um quad device has no model bin.
      - high
@@ -77,8 +77,8 @@ the bench, row or characterisation run that covers each case, or says that its p
      - One node_cap size for every node misses C : 2C : C once parasitics differ.
      - medium
      - node_cap values per node and per range from a tally of each node's own capacitance.
-     - rows cutoff_20k, cutoff_2k and peaking; the run printing each node's capacitance and
-       conductance at 1 Hz is not yet built (signoff/pending)
+     - rows cutoff_20k, cutoff_2k and peaking; ``make node-tally`` (each node's capacitance and
+       conductance at 1 Hz, runs/node_tally.txt)
    * - DR10
      - Uncascoded sinks on node 1 (four outputs) cost 0.35 to 0.52 dB of DC gain at ff_hot.
      - medium
@@ -102,7 +102,8 @@ the bench, row or characterisation run that covers each case, or says that its p
      - With en tied to vdd there is no precharge, so a negative vc2 - vc1 could latch the
        tuning loop.
      - high
-     - The start-up clamp in tune_amp keeps vc2 - vc1 positive whenever the block is powered.
+     - The start-up clamp in tune_amp keeps vc2 - vc1 positive whenever the block is powered,
+       and one integrator capacitor hangs on vdd so that the integrator follows a ramp.
      - supply bench (ramp from 0 with en and rsel tied to the supply, then a 10 us dip to
        1.0 V): project row supply_tuning, lowest vc2 - vc1 at least 20 mV, at every corner on
        both ranges
@@ -128,8 +129,9 @@ the bench, row or characterisation run that covers each case, or says that its p
        A_VT sqrt(2 beta' I) / L.
      - high
      - Open: the cell is unchanged, and the offset row stays on signoff/pending with its
-       figure.
-     - row offset on both ranges; ``make offset-sweep`` (built, not yet recorded)
+       figure. One cell alone reads 3.5 mV on the 20 kHz range and 4.8 mV on the 2 kHz range
+       at its working point, so the filter's sigma is that of one cell.
+     - row offset on both ranges; ``make offset-sweep`` (runs/offset_sweep.txt)
    * - R6
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
        with the nodes when they are grounded.
@@ -172,8 +174,9 @@ the bench, row or characterisation run that covers each case, or says that its p
        ss_cold was +2.2 mV.
      - high
      - The stall was the simulator's: model nodes with no capacitance near 0 V (design notes).
-       The bench sets 1 fF on every node and runs in CI. The lowest vc2 - vc1 at ss_cold is
-       still 4.4 mV (runs/signoff_table.md), so supply_tuning stays on signoff/pending.
+       The bench sets 1 fF on every node and runs in CI. The +2.2 mV (later 4.4 mV) came from an
+       integrator that started at vss on a ramp. With one integrator capacitor on vdd the lowest
+       vc2 - vc1 is 64.6 mV at ss_cold, in the dip (runs/tuning_supply_ramp.txt).
      - project rows supply_ramp_cm, supply_dip_cm and supply_tuning at every corner on both
        ranges
    * - R12
@@ -194,7 +197,10 @@ the bench, row or characterisation run that covers each case, or says that its p
        cold, fast and hot at 1.62 V, passives against transistors, typical at the temperature
        ends).
      - medium
-     - The ac and tuning_loop benches were run at every crossing. The cmfb, follower and cell
-       benches were not, and tuning_loop gave no figure at tt_hot on the 2 kHz range
-       (signoff/pending).
-     - characterise/crossings.toml, runs/crossings.txt (schematic gm_cell)
+     - The ac, tuning_loop, supply, follower_loop, cmfb_loop and cell_thd benches were run at
+       every crossing on both ranges. The idle reference units of tune_amp, held by leakage,
+       were tied to vdd after the tuning-loop probe found two operating points at tt_hot. Every
+       figure holds its row except follower_loop on the 2 kHz range at ss_cold and ss_hot
+       (46.9 and 48.4 deg), which is the open pm_follower row.
+     - characterise/crossings.toml, runs/crossings.txt (ac and tuning_shaping on the schematic
+       cell, the other benches on the extracted cell)
