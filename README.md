@@ -36,23 +36,23 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 |---|---|---|---|---|---|
 | gain of a tone at fc/5, from enable | -1 to 1 dB | -0.07 dB | -0.04 dB | -0.17 dB (ss_cold, 20 kHz) | met |
 | gain of a tone at 10 fc, from enable | at most -40 dB | -48.5 dB | -58.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.4 kHz | 1.95 kHz | 15.26 and 23.93 kHz, 1617 and 2261 Hz (ss_cold, ff_hot) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.4 kHz | 1.95 kHz | 15.26 and 23.94 kHz, 1617 and 2266 Hz (ss_cold, ff_hot) | met |
 | DC gain | -0.5 to 0.5 dB | -0.004 dB | -0.008 dB | -0.022 dB (ff_hot, 2 kHz) | met |
 | passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.09 dB (ff_hot, 20 kHz) | met |
 | THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -58.6 dBc | | -56.3 dBc (ff_hot) | met |
 | output noise (.noise) | 150 uV, 300 uV | 160 uV | 95 uV | 173 uV (ff_hot, 20 kHz) | open (20 kHz) |
 | power, reference included | at most 60 uW | 32.3 uW | | tt only | met |
-| follower-loop phase margin | at least 50 deg | no figure | no figure | 48 deg (ss_cold, 2 kHz, schematic cell, earlier run) | open |
+| follower-loop phase margin | at least 50 deg | 60.9 deg | 51.1 deg | 46.9 deg (ss_cold, 2 kHz) | open |
 | tuning-loop phase margin | at least 50 deg | | | 76.1 deg (ff_hot, 20 kHz) | met |
 | common-mode loop phase margin | at least 50 deg | | | 66.6 deg (tt, 2 kHz) | met |
 | output common mode 200 us after enable | at most 10 mV | | | 5.5 mV (ff_hot, 20 kHz) | met |
 | input offset, sigma of 30 samples | at most 3 mV | 3.3 mV | 4.9 mV | tt only | open |
-| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | | | 0.53 mV (ss_cold), 0.07% (tt) | met |
-| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 1.9 mV (ss_cold, 2 kHz) | met |
-| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 68 mV | | 4.4 mV (ss_cold, 2 kHz) | open |
-| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 62.8 dB (tt, 2 kHz) | met |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | | | 0.54 mV (ss_cold), 0.03% (ff_hot) | met |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 1.0 mV (ss_cold, 2 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 98 mV | 106 mV | 64.6 mV (ss_cold, 20 kHz) | met |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 54.5 dB (tt, 2 kHz) | met |
 | stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -48.7 dB | -59.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
-| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | | | -54.4 dBc (ff_hot, 2 kHz) | met |
+| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | | | -54.3 dBc (ff_hot, 2 kHz) | met |
 | area of the drawn gm_cell | | 13,376 um2 | | | |
 
 ![Frequency response at tt](doc/frequency_response.png)
@@ -67,8 +67,11 @@ Notes on the table:
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
   crossings of characterise/crossings.toml (runs/crossings.txt, schematic gm_cell).
-- The follower-loop probe opens the loop at the shunt cascode by its device name, which the
-  extracted netlist does not keep, so that row has no figure with the drawn cell.
+- The follower-loop probe opens each loop at the follower's drain and finds the shunt and mirror
+  gates there by net and pin, since the extracted netlist numbers its devices afresh.
+- The follower, common-mode, tuning-loop, supply and one-cell benches were also run at the eight
+  crossings of characterise/crossings.toml with the extracted cell (runs/crossings.txt). Only the
+  follower loops on the 2 kHz range miss there, at ss_cold and ss_hot.
 - Every open item, with its reason, is in `signoff/pending`.
 
 ## Pins
