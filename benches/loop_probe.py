@@ -422,6 +422,14 @@ def cell_of(template, path):
     return cell
 
 
+def pin_names(subckts, tokens, child):
+    if child is not None and child in subckts:
+        return subckts[child].ports
+    if (child is not None and KIT_MOS.match(child)) or tokens[0][0].lower() == "m":
+        return MOS_PINS
+    return None
+
+
 def pin_position(subckts, tokens, pin, loop):
     positions, child = element_nodes(tokens)
     if pin.isdigit():
@@ -429,11 +437,8 @@ def pin_position(subckts, tokens, pin, loop):
         if not 1 <= number <= len(positions):
             raise ProbeError(f"loop {loop.name}: {tokens[0]} has no pin {pin}")
         return positions[number - 1]
-    if child is not None and child in subckts:
-        ports = subckts[child].ports
-    elif (child is not None and KIT_MOS.match(child)) or tokens[0][0].lower() == "m":
-        ports = MOS_PINS
-    else:
+    ports = pin_names(subckts, tokens, child)
+    if ports is None:
         raise ProbeError(f"loop {loop.name}: pins of {tokens[0]} are known by number only")
     if pin not in ports or ports.index(pin) >= len(positions):
         raise ProbeError(f"loop {loop.name}: {tokens[0]} has no pin {pin}")
@@ -447,12 +452,8 @@ def move_every_pin(body, subckts, pin, loop, moved):
         if tokens[0].startswith("."):
             continue
         positions, child = element_nodes(tokens)
-        named = (child is not None and (child in subckts or KIT_MOS.match(child))) or \
-            tokens[0][0].lower() == "m"
-        if not named:
-            continue
-        ports = subckts[child].ports if child in subckts else MOS_PINS
-        if pin not in ports or ports.index(pin) >= len(positions):
+        ports = pin_names(subckts, tokens, child)
+        if ports is None or pin not in ports or ports.index(pin) >= len(positions):
             continue
         position = positions[ports.index(pin)]
         net = tokens[position].lower()

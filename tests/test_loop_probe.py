@@ -94,7 +94,6 @@ def test_common_mode_pair(tmp_path, case):
     assert values["ugf_hz"] == pytest.approx(crossover, rel=0.02)
 
 
-
 def test_every_gate_on_the_net(tmp_path):
     values = only_loop(run("two_pole_gates.cir", tmp_path))
     crossover, margin = two_pole_answer(1000, ONE_POLE_HZ, SLOW_POLE_HZ)
@@ -105,6 +104,7 @@ def test_every_gate_on_the_net(tmp_path):
     assert re.search(r"^xfirst_a n1 n0_probe1 half_stage$", copies, re.MULTILINE)
     assert re.search(r"^xfirst_b n1 n0_probe1 half_stage$", copies, re.MULTILINE)
     assert re.search(r"^xbystander n2 n1 half_stage$", copies, re.MULTILINE)
+
 
 def test_worst_of_several_crossings(tmp_path):
     result = run("resonant.cir", tmp_path)
