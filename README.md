@@ -63,6 +63,9 @@ The plot is made by `make demo` (ac bench, extracted gm_cell, tt).
 
 Notes on the table:
 
+- The sign-off table gives the worst corner of each row. The tt columns of the follower-loop
+  margin come from runs/follower_loop.txt and those of the lowest vc2 - vc1 from
+  runs/tuning_supply_ramp.txt, both with the extracted gm_cell on the same netlists.
 - The resistor's temperature coefficient, which ngspice drops and the corners restore through
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
