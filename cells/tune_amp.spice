@@ -62,17 +62,18 @@ xiuoff vbu en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=
 * output that falls with G, five units on the 20 kHz range and two on 2 kHz. An idle unit has
 * the gate of its output device on vdd, where a drain switch would leak, and its supply device
 * on vbu, which holds the midpoint at vdd. Left to pA of leakage, the midpoint moved by mV
-* between two solutions of the same state.
+* between two solutions of the same state. Units 3 to 5, on the 20 kHz range only, are 0.85 wide
+* against 0.8, which centres that range with the extracted gm_cell.
 xciu11 routn vbu ciu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu12 ciu1 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu21 routn vbu ciu2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 xciu22 ciu2 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
-xciu31 routn cig ciu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu32 ciu3 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu41 routn cig ciu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu42 ciu4 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu51 routn cig ciu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
-xciu52 ciu5 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.82 l=20 as=0.24 ad=0.24 ps=2.22 pd=2.22
+xciu31 routn cig ciu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=20 as=0.25 ad=0.25 ps=2.28 pd=2.28
+xciu32 ciu3 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=20 as=0.25 ad=0.25 ps=2.28 pd=2.28
+xciu41 routn cig ciu4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=20 as=0.25 ad=0.25 ps=2.28 pd=2.28
+xciu42 ciu4 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=20 as=0.25 ad=0.25 ps=2.28 pd=2.28
+xciu51 routn cig ciu5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=20 as=0.25 ad=0.25 ps=2.28 pd=2.28
+xciu52 ciu5 vbu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=20 as=0.25 ad=0.25 ps=2.28 pd=2.28
 xcign vbu rsel cig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcigp vbu rselb cig vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcigoff cig rsel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -147,16 +148,36 @@ xv1r vc1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={20*xhigh_tc}
 * keeps both quad sections and the 20 kHz currents on either range: on 2 kHz the cells carry 0.4
 * of those currents on section a alone, which leaves dp within 2% of the same place. Only the
 * diode widens from two sections to five, so vbf slews as fast on both ranges.
-xfl1 vbf vbp fl1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=17 as=2.47 ad=2.47 ps=17.6 pd=17.6
-xfl2 fl1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=17 as=2.47 ad=2.47 ps=17.6 pd=17.6
-xfd1 vbf vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
-xfd2 vbf vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+* The cells' follower loads take their gate from vbcp, which steps with range. The replica's load
+* takes a local copy of the 20 kHz vbcp instead, built of bias_gen's own sink and diode units, and is
+* the same stack as a cell's, so the two currents track over corners.
+xfvk1 fvbc vbn fvk1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xfvk2 fvk1 vbn fvk2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xfvk3 fvk2 vbn fvk3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xfvk4 fvk3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xfva1 fvbc fvbc fva1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xfva2 fva1 fvbc fva2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xfva3 fva2 fvbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xfvb1 fvbc fvbc fvb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xfvb2 fvb1 fvbc fvb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xfvb3 fvb2 fvbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xfvoff fvbc en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfl1 vbf fvbc fl1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl2 fl1 fvbc fl2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl3 fl2 fvbc fl3 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl4 fl3 fvbc fl4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl5 fl4 fvbc fl5 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl6 fl5 fvbc fl6 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl7 fl6 fvbc fl7 vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfl8 fl7 fvbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=20 as=2.2 ad=2.2 ps=15.8 pd=15.8
+xfd1 vbf vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=20.6
+xfd2 vbf vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=20.6
 xfd3s vbf rselb fd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfd3 fd3 vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd3 fd3 vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=20.6
 xfd4s vbf rselb fd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfd4 fd4 vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd4 fd4 vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=20.6
 xfd5s vbf rselb fd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfd5 fd5 vbf fx vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 as=2.18 ad=2.18 ps=15.6 pd=15.6
+xfd5 fd5 vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=20.6
 * The shunt copy is short by the current of the slew-assist detector, which also lands on fx.
 xfs1 fx vbp fs1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=17 as=2.76 ad=2.76 ps=19.6 pd=19.6
 xfs2 fs1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=17 as=2.76 ad=2.76 ps=19.6 pd=19.6
@@ -171,7 +192,7 @@ xfqb3 fx vcm fqb3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 as=0.23 ad=0.23 ps=2.18
 xfqb4 fqb3 vcm vc1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 as=0.23 ad=0.23 ps=2.18 pd=2.18
 
 * VBF SLEW ASSIST
-* The follower gates of nine cells load vbf with some 20 pF. A 2/15 copy of the follower diode,
+* The follower gates of nine cells load vbf with some 25 pF. A 1/17 copy of the follower diode,
 * switched with it, is set against 6 nA; while it carries less, vbf is pulled up through 3 uA.
 xfas1 fas vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfas2 fas vbf fx vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -5,6 +5,9 @@ import klayout.db as db
 
 # DEVICE SIZES
 # w and l in um, keyed by the schematic's instance names. MIM entries are the plate's w and l.
+# Shunt and mirror are pfet_01v8, every other pfet pfet_01v8_lvt.
+REGULAR_PFETS = {"xsp1", "xsp2", "xsn1", "xsn2", "xmp1", "xmp2", "xmn1", "xmn2"}
+LOADS = 8
 SIZES = {
     # triode quad, section a
     "xqa1a": (0.55, 20), "xqa1b": (0.55, 20), "xqa2a": (0.55, 20), "xqa2b": (0.55, 20),
@@ -16,18 +19,19 @@ SIZES = {
     "xsbpn": (1, 0.5), "xsbpp": (1, 1), "xsbpo": (1, 0.5),
     "xsbnn": (1, 0.5), "xsbnp": (1, 1), "xsbno": (1, 0.5),
     # source-follower loops
-    "xfp": (15, 20), "xfn": (15, 20),
-    "xlp1": (8.5, 17), "xlp2": (8.5, 17), "xln1": (8.5, 17), "xln2": (8.5, 17),
-    "xsp1": (2.4, 12), "xsp2": (2.4, 12), "xspc": (4, 2),
-    "xsn1": (2.4, 12), "xsn2": (2.4, 12), "xsnc": (4, 2),
+    "xfp": (20, 12), "xfn": (20, 12),
+    **{f"xl{side}{i}": (7.6, 20) for side in "pn" for i in range(1, 9)},
+    "xsp1": (3.4, 17), "xsp2": (3.4, 17), "xspc": (4, 2),
+    "xsn1": (3.4, 17), "xsn2": (3.4, 17), "xsnc": (4, 2),
     # output mirrors
-    "xmp1": (2.4, 12), "xmp2": (2.4, 12), "xmpc": (4, 2),
-    "xmn1": (2.4, 12), "xmn2": (2.4, 12), "xmnc": (4, 2),
+    "xmp1": (3.4, 17), "xmp2": (3.4, 17), "xmpc": (4, 2),
+    "xmn1": (3.4, 17), "xmn2": (3.4, 17), "xmnc": (4, 2),
     # output sinks
-    "xop": (4, 2), "xop1": (0.85, 20), "xop2": (0.85, 20), "xopc": (0.5, 20),
-    "xon": (4, 2), "xon1": (0.85, 20), "xon2": (0.85, 20), "xonc": (0.5, 20),
+    "xop": (4, 2), "xon": (4, 2),
+    **{f"xo{side}{i}": (1.7, 20) for side in "pn" for i in range(1, 5)},
+    "xopc1": (1, 20), "xopc2": (1, 20), "xonc1": (1, 20), "xonc2": (1, 20),
     # phase-lead capacitors
-    "xffp": (28, 28), "xffn": (28, 28),
+    "xffp": (31, 31), "xffn": (31, 31),
 }
 
 # LAYERS
@@ -149,7 +153,7 @@ def strip(d, kind, x0, y0, names, terms, pad="U", size=None):
     d.box("diff", x0, y0, x_end, y0 + w)
     implant = "nsdm" if kind == "n" else "psdm"
     d.box(implant, x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + w + 0.125)
-    if kind == "p":
+    if kind == "p" and not set(names) & REGULAR_PFETS:
         d.box("lvtn", x0 - 0.18, y0 - 0.18, x_end + 0.18, y0 + w + 0.18)
 
     # source and drain contacts
@@ -272,20 +276,27 @@ def tap_ring(d, kind, x0, y0, x1, y1):
 # Drawn for the p side with its outer edge on the left; the n side is the mirror image with the
 # p-side nets and devices renamed.
 N_SIDE_NETS = {"inp": "inn", "gbp": "gbn", "dp": "dn", "fp": "fn", "outp": "outn", "op": "on",
-               "op1": "on1", "sp": "sn", "sp1": "sn1", "mp": "mn", "mp1": "mn1", "lp": "ln"}
+               "op1": "on1", "op2": "on2", "op3": "on3", "opc": "onc", "sp": "sn", "sp1": "sn1",
+               "mp": "mn", "mp1": "mn1", **{f"lp{i}": f"ln{i}" for i in range(1, LOADS)}}
 N_SIDE_DEVICES = {"xsbpn": "xsbnn", "xsbpp": "xsbnp", "xsbpo": "xsbno", "xfp": "xfn",
-                  "xlp1": "xln1", "xlp2": "xln2", "xsp1": "xsn1", "xsp2": "xsn2", "xspc": "xsnc",
-                  "xmp1": "xmn1", "xmp2": "xmn2", "xmpc": "xmnc", "xop": "xon", "xop1": "xon1",
-                  "xop2": "xon2", "xopc": "xonc"}
+                  "xsp1": "xsn1", "xsp2": "xsn2", "xspc": "xsnc", "xmp1": "xmn1", "xmp2": "xmn2",
+                  "xmpc": "xmnc", "xop": "xon", "xopc1": "xonc1", "xopc2": "xonc2",
+                  **{f"xop{i}": f"xon{i}" for i in range(1, 5)},
+                  **{f"xlp{i}": f"xln{i}" for i in range(1, LOADS + 1)}}
 
 
-# Bottom to top, and the tracks on the outer (left) and inner (right) side of each column.
-NFET_COLUMN = ["xsbpo", "xsbpn", "xop", "xopc", "xop1", "xop2", "xfp"]
-NFET_LEFT = ["vssL", "op", "cmc", "vbn", "vbcn", "rsel", "gbp", "vbf", "fp"]
-NFET_RIGHT = ["vssR", "op1", "outp", "rselb", "dp", "inp"]
-PFET_COLUMN = ["xsbpp", "xspc", "xmpc", "xsp2", "xmp2", "xmp1", "xsp1", "xlp2", "xlp1"]
-PFET_LEFT = ["inp", "gbp", "rselb", "dp", "vbcp", "outp", "sp1", "mp1", "fp", "vbp", "vddL"]
-PFET_RIGHT = ["sp", "mp", "vddR", "lp"]
+# Bottom to top, and the tracks on the outer (left) and inner (right) side of each column. Names
+# joined by | share one track position; their nets join neighbouring rows of a series stack
+# only, so their wires never overlap.
+NFET_COLUMN = ["xsbpo", "xsbpn", "xop", "xopc1", "xopc2", "xop1", "xop2", "xop3", "xop4", "xfp"]
+NFET_LEFT = ["vssL", "op", "cmc", "vbn", "vbcn", "rsel", "gbp", "vbf", "fp", "op2"]
+NFET_RIGHT = ["vssR", "opc|op1|op3", "outp", "rselb", "dp", "inp"]
+LOAD_LEFT = "|".join(f"lp{i}" for i in range(2, LOADS, 2))
+LOAD_RIGHT = "|".join(f"lp{i}" for i in range(1, LOADS, 2))
+PFET_COLUMN = ["xsbpp", "xspc", "xmpc", "xsp2", "xmp2", "xmp1", "xsp1"] + \
+    [f"xlp{i}" for i in range(LOADS, 0, -1)]
+PFET_LEFT = ["inp", "gbp", "rselb", "dp", "vbcp", "outp", "sp1", "mp1", "fp", LOAD_LEFT, "vddL"]
+PFET_RIGHT = ["sp", "mp", "vddR", LOAD_RIGHT]
 
 
 def column_width(names):
@@ -304,8 +315,11 @@ def track_x(x_left, x_right, side, slot):
 def column(d, side, band, x0, width, left_tracks, right_tracks, supply):
     """Track positions and the two ways of reaching them, for one column."""
     names = N_SIDE_DEVICES if side == "n" else {}
-    tx = {name: track_x(x0, x0 + width, "L", i) for i, name in enumerate(left_tracks)}
-    tx.update({name: track_x(x0, x0 + width, "R", i) for i, name in enumerate(right_tracks)})
+    tx = {}
+    for side_name, tracks in (("L", left_tracks), ("R", right_tracks)):
+        for i, names_here in enumerate(tracks):
+            for name in names_here.split("|"):
+                tx[name] = track_x(x0, x0 + width, side_name, i)
     key = lambda name: (side, band, name)
 
     def to(device, index, name, route="side"):
@@ -342,23 +356,15 @@ def side_nfets(d, side, x0, y0, width):
     gate(cascode, 0, "vbcn")
     y += cascode["w"] + ROW_GAP
 
-    steered = strip(d, "n", x0, y, [dev("xopc")], [net("op"), "vss"])
-    to(steered, 0, "op")
-    to(steered, 1, "vssR")
-    gate(steered, 0, "cmc")
-    y += steered["w"] + ROW_GAP
-
-    upper = strip(d, "n", x0, y, [dev("xop1")], [net("op"), net("op1")])
-    to(upper, 0, "op")
-    to(upper, 1, "op1")
-    gate(upper, 0, "vbn")
-    y += upper["w"] + ROW_GAP
-
-    lower = strip(d, "n", x0, y, [dev("xop2")], ["vss", net("op1")])
-    to(lower, 0, "vssL")
-    to(lower, 1, "op1")
-    gate(lower, 0, "vbn")
-    y += lower["w"] + ROW_GAP
+    # steered and fixed sinks, each a series stack on one row per device
+    for name, left, right, bias in (("xopc1", "op", "opc", "cmc"), ("xopc2", "vssL", "opc", "cmc"),
+                                    ("xop1", "op", "op1", "vbn"), ("xop2", "op2", "op1", "vbn"),
+                                    ("xop3", "op2", "op3", "vbn"), ("xop4", "vssL", "op3", "vbn")):
+        unit = strip(d, "n", x0, y, [dev(name)], [net(left) if left != "vssL" else "vss", net(right)])
+        to(unit, 0, left)
+        to(unit, 1, right)
+        gate(unit, 0, bias)
+        y += unit["w"] + ROW_GAP
 
     follower = strip(d, "n", x0, y, [dev("xfp")], [net("fp"), net("dp")])
     to(follower, 0, "fp")
@@ -400,11 +406,15 @@ def side_pfets(d, side, x0, y0, width):
         d.track(key("fp_trunk"), trunk, pad["y"], net("fp"))
         y += unit["w"] + ROW_GAP
 
-    for name, left in (("xlp2", "vdd"), ("xlp1", "fp")):
-        load = strip(d, "p", x0, y, [dev(name)], [net(left), net("lp")])
-        to(load, 0, "vddL" if left == "vdd" else left)
-        to(load, 1, "lp")
-        gate(load, 0, "vbp")
+    # follower load, a series stack from vdd (bottom row) up to fp, on vbcp; the even nodes of
+    # the stack run on the left, the odd ones on the right
+    node = lambda k: "fp" if k == 0 else ("vddL" if k == LOADS else f"lp{k}")
+    for i in range(LOADS, 0, -1):
+        even, odd = (i, i - 1) if i % 2 == 0 else (i - 1, i)
+        load = strip(d, "p", x0, y, [dev(f"xlp{i}")], [node(even), node(odd)])
+        to(load, 0, node(even))
+        to(load, 1, node(odd))
+        gate(load, 0, "vbcp")
         y += load["w"] + ROW_GAP
     return y - ROW_GAP + PAD_TOP
 
@@ -586,6 +596,10 @@ def main(path):
         d.top.shapes(d.index["m2"]).insert(db.Box(
             snap(xc - TRACK_WIDTH / 2), snap(min(ys) - 0.25),
             snap(xc + TRACK_WIDTH / 2), snap(max(ys) + 0.25)))
+
+    # vbp reaches no device since the follower loads moved to vbcp; a stub of its bus keeps the
+    # port labelled
+    d.bus_taps.setdefault("vbp", [left_edge + 2.0, left_edge + 4.0])
 
     for net_name, xs in d.bus_taps.items():
         yc = bus_y[net_name]
