@@ -14,6 +14,9 @@ vin vdiff 0 dc 0
 bcm cm 0 v={(v(outp) + v(outn))/2}
 btune tune 0 v={v(xdut.vc2) - v(xdut.vc1)}
 
+* One femtofarad on every node, as in the supply and start-up benches, whose runs at ff_hot crowd
+* their time steps at the enable edge.
+.option cshunt=1f
 .tran 0.2u {tfinal + 2u} 0 1u
 .save v(cm) v(tune) v(rsel_pin) v(vdd)
 .csparam trange={trange}

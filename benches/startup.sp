@@ -12,6 +12,10 @@ bcm1 cm1 0 v={(v(xdut.n1p) + v(xdut.n1n))/2}
 bcm2 cm2 0 v={(v(xdut.n2p) + v(xdut.n2n))/2}
 btune tune 0 v={v(xdut.vc2) - v(xdut.vc1)}
 
+* One femtofarad on every node, as in the supply bench. At ff_hot the time steps crowd at the
+* enable edge (2100 steps between 20 and 40 us on the 20 kHz range), and without it the 2 kHz run
+* did not finish in 30 minutes.
+.option cshunt=1f
 .tran 0.2u {tfinal + 2u} 0 1u
 .save v(cm) v(cm1) v(cm2) v(tune) v(vcm)
 .csparam tcheck={tcheck}
