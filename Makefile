@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps build test unit signoff demo characterise xi margins switch offset-sweep node-tally layout layout-png clean
+.PHONY: all deps build test unit signoff demo characterise xi cell-ac margins switch offset-sweep node-tally layout layout-png clean
 
 all: build
 
@@ -37,10 +37,13 @@ layout-png: layout
 	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
 		-r layout/snapshot.py
 
-characterise: xi margins switch offset-sweep node-tally
+characterise: xi cell-ac margins switch offset-sweep node-tally
 
 xi:
 	tools/characterise.sh xi tt,ss_cold,ff_hot 0,1
+
+cell-ac:
+	tools/characterise.sh cell_ac tt,ss_cold,ff_hot 0,1
 
 margins:
 	tools/characterise.sh margins tt,ss_cold 0,1

@@ -41,8 +41,16 @@ foreach cell xin1 xt1 xg21 xg23 xt3
       let worst_margin_mv = margin
     end
   end
-  foreach device xlp1 xln1 xsp1 xsn1 xspc xsnc xmp1 xmn1 xmpc xmnc
+  foreach device xlp1 xln1 xspc xsnc xmpc xmnc
     let margin = 1e3*(abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo margin_mv $cell $device $&margin
+    if margin < worst_margin_mv
+      let worst_margin_mv = margin
+    end
+  end
+  * shunt and mirror are pfet_01v8
+  foreach device xsp1 xsn1 xmp1 xmn1
+    let margin = 1e3*(abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$cell}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
     echo margin_mv $cell $device $&margin
     if margin < worst_margin_mv
       let worst_margin_mv = margin

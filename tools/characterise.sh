@@ -4,6 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 bench=$1 corners=$2 ranges=$3
 record=runs/$bench.txt
+mkdir -p build/characterise
 {
     echo "# signoff sim characterise/characterise.toml $bench, schematic netlists"
     echo "# made by tools/characterise.sh $bench $corners $ranges on $(date -u +%Y-%m-%d)"
