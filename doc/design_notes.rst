@@ -211,3 +211,69 @@ Supply bench crawling at 85 C with the schematic cell
   took about 30 Newton iterations a step.
 - Fix: the crossings simulate the extracted cell, as the sign-off does, and the supply-ramp deck
   sets the supply bench's 1 fF node shunt.
+
+Follower loops, noise and offset of the drawn cell
+--------------------------------------------------
+
+- Symptom: with the extracted gm_cell in all nine places, three rows missed: pm_follower 46.9 deg
+  (ss_cold, 2 kHz), noise_20k 154 to 173 uV, and offset sigma 3.3 mV (20 kHz) and 4.9 mV (2 kHz)
+  (runs/signoff_table.md of the earlier design).
+- Cause: one cell's noise factor xi was 25 at 10 kHz, of which the quad gave 7, the follower 7.9
+  and its load 5.8 (runs/xi.txt). The shunt and mirror were pfet_01v8_lvt, whose threshold
+  mismatch coefficient is 1.9 times that of pfet_01v8, at 58 um2 each; one cell alone read 3.5
+  and 4.8 mV (runs/offset_sweep.txt). Their gate capacitance on fp, with the follower's on dp,
+  set the loop's crossover and its second pole.
+- Fix: the loop was resized as one (runs/follower_attempts.txt, attempt B): shunt and mirror
+  pfet_01v8 w 3.4 l 17 twice; follower w 20 l 12 at 0.25 uA; its load eight pfet_01v8_lvt in
+  series on vbcp, so its gm is under half of what vbp gave; output sinks four times the area at
+  the same W/L; lead capacitors w 31 l 31; the vbf replica built of the same load stack. A
+  follower of 480 um2 had left only 21 deg on the 2 kHz range (step 2 there), so it stays at
+  240 um2. With the extracted cell: pm_follower 65.4 deg worst, noise 141 uV worst (ff_hot),
+  offset sigma 1.84 and 2.88 mV, power 39.8 uW at tt. The cell grew from 13376 to 20175 um2.
+
+THD lost in the follower redesign
+---------------------------------
+
+- Symptom: after the redesign the filter's THD at 300 mVpp fell from -56.3 to -47.2 dBc worst
+  (ss_cold, extracted cell), under the -50 dBc stretch row; one cell alone went from -55.1 to
+  -50.0 dBc worst (cell_thd, schematic cell).
+- Cause: the third harmonic of dp - dn rose from 25 to 44 uV (tt, 20 kHz, ngspice fourier of the
+  cell_thd deck), and the quad's drain conductance turns it into output current. It depends
+  steeply on where vbf puts dp: 10 mV higher gains 4.5 dB at tt, 10 mV lower loses 7 dB.
+- Fix: none that holds at every corner. A longer follower and a smaller follower current did not
+  help, and raising dp runs the shunt out of headroom at ss_cold on the 20 kHz range (-42 dBc at
+  +20 mV), while it would raise the standing shunt current and the offset (runs/follower_attempts.txt,
+  THD attempts 1 to 3). The -40 dBc row holds with 7 dB to spare.
+- Also seen: with every node side 0.12 V off vcm (480 mVpp differential, beyond the 300 mVpp of
+  the rows), the follower load's top device and the output-sink cascodes leave saturation at
+  ss_cold on the 2 kHz range, by up to 179 mV, where the design before kept 22 mV worst
+  (runs/margins.txt, schematic). The load on vbcp, at about 0.45 V of overdrive, takes that
+  headroom at 1.62 V, which fits ss_cold being the worst THD corner. It is not changed yet.
+
+A res_xhigh_po body source out of range
+---------------------------------------
+
+- Symptom: one 2 kHz mismatch sample (seed 25) of the offset and supply-rejection benches printed
+  "Error: 3.60906e+243, 2 out of range for ^" in a body source of a reference resistor of
+  tune_amp, which voids the run, and then went on to a figure.
+- Cause: ngspice's first plain Newton step from the nodeset threw the resistor's terminal
+  voltages far out; gmin stepping, which followed, found the working state.
+- Fix: both decks set ``.option noopiter``, so the operating point starts from gmin stepping. The
+  same sample then runs without the error and gives the same figures (5.10 mV of offset, 63.1 dB
+  of rejection), run by hand in signoff's start-up file.
+
+Slow start-up runs at ff_hot
+----------------------------
+
+- Symptom: after the follower redesign, the startup bench at ff_hot on the 2 kHz range did not
+  finish in its 30 minutes, and the 20 kHz run took 1392 s (extracted gm_cell).
+- Cause: the time steps crowd at the enable edge. Between 20 and 40 us of the 20 kHz run ngspice
+  took 2100 steps, at about 23 Newton iterations each, against 252 steps there with the cell
+  before the redesign; after 60 us every step is the 1 us maximum. Of the nodes saved in that
+  run (vbf, vc2, the slew-assist node of tune_amp and the output common mode), none rang or
+  chattered after the edge. A run to 21.5 us with every node saved puts 1500 of the steps between
+  20.5 and 20.8 us, where the midpoints of each cmfb's hold stack are kicked by the edge: a3 to
+  3.4 V for about 0.1 us, then a1 up to 1.6 V and back within 0.4 us. The stack is unchanged by
+  the redesign; it is left as it is, and the extra steps cost time only.
+- Fix: the startup and range_change benches set ``.option cshunt=1f``, as the supply bench does.
+  The 20 kHz run then took 763 s and the 2 kHz run 648 s, with cm_settle at 0.33 and 1.70 mV.

@@ -119,18 +119,23 @@ the bench, row or characterisation run that covers each case, or says that its p
        because the fixed phase-lead capacitor cancels a follower-loop pole that moves with
        process, supply and temperature.
      - high
-     - The resistor's coefficient is cancelled first, by the shaped tuning current in bias_gen,
-       which keeps the 20 kHz range inside its window with the present cell. A follower loop
-       with its pole far out and no phase-lead capacitor is still open (signoff/pending).
+     - The resistor's coefficient is cancelled first, by the shaped tuning current in bias_gen.
+       The follower loop was then resized as one (runs/follower_attempts.txt, attempt B): its
+       pole sits near 130 kHz (2 kHz range) and 180 kHz (20 kHz range), and the phase-lead
+       capacitors stay. A loop with no lead capacitor lagged 2.4 to 3.2 deg at 20 kHz but kept
+       as little as 21 deg of margin (step 2 there).
      - rows cutoff_20k and cutoff_2k at every corner; the ac bench at the crossings
        (runs/crossings.txt)
    * - R5
      - More mirror current and area make the offset worse, since a mirror's error current is
        A_VT sqrt(2 beta' I) / L.
      - high
-     - Open: the cell is unchanged, and the offset row stays on signoff/pending with its
-       figure. One cell alone reads 3.5 mV on the 20 kHz range and 4.8 mV on the 2 kHz range
-       at its working point, so the filter's sigma is that of one cell.
+     - Shunt and mirror are pfet_01v8 (1.9 times smaller threshold mismatch coefficient than
+       the lvt device) at 116 um2 a stack, the follower load is a long stack on vbcp, and the
+       output sinks have four times the area at the same W/L. One cell went from 3.5 and
+       4.8 mV to 1.9 and 2.8 mV; the filter reads 1.84 and 2.88 mV with the extracted cell
+       (runs/follower_attempts.txt). The standing shunt current was not raised, since that
+       would raise the offset (THD attempt 3 there).
      - row offset on both ranges; ``make offset-sweep`` (runs/offset_sweep.txt)
    * - R6
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
@@ -152,7 +157,9 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The noise budget of xi = 12 is below what the quad alone gives (about 7 at tt, 9.5 at
        ss_cold).
      - medium
-     - Open: noise_20k stays on signoff/pending with its figure.
+     - The follower's and its load's shares of xi fell from 7.9 and 5.8 to 4.0 and 2.4, with
+       the follower at 0.25 uA and its load on vbcp. One cell's xi is 17.7 at 10 kHz, and the
+       filter reads 141 uV worst (ff_hot, extracted cell; runs/follower_attempts.txt).
      - row noise_20k at every corner; ``make xi`` (runs/xi.txt)
    * - R9
      - Opened at cmc, each common-mode loop has a right-half-plane pole, because the termination
@@ -188,8 +195,8 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The phase-lead capacitors leave a stopband shoulder near -45 dB from 100 to 300 kHz on the
        20 kHz range.
      - medium
-     - Open with the follower loop. The shoulder stays below the -40 dB of
-       function_stop at every corner and crossing (runs/crossings.txt).
+     - The resized follower loop brings the highest gain above ten times the cutoff to
+       -55.6 dB worst with the extracted cell (runs/follower_attempts.txt), from -48.2 dB.
      - the ac bench prints stopband_db (highest gain from ten times the cutoff to 1 MHz); stretch
        row stopband
    * - R14
