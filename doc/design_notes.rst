@@ -277,3 +277,24 @@ Slow start-up runs at ff_hot
   the redesign; it is left as it is, and the extra steps cost time only.
 - Fix: the startup and range_change benches set ``.option cshunt=1f``, as the supply bench does.
   The 20 kHz run then took 763 s and the 2 kHz run 648 s, with cm_settle at 0.33 and 1.70 mV.
+
+Tuning drained in a supply dip after the follower redesign
+----------------------------------------------------------
+
+- Symptom: in the supply bench, the lowest vc2 - vc1 through the 10 us dip to 1.0 V fell to
+  13.8 mV at the ff_cold crossing and 15.7 mV at tt_cold on the 20 kHz range (row 20 mV), and to
+  24.4 mV at ss_cold; before the follower redesign it was 65 mV or more (runs/crossings.txt and
+  its history).
+- Cause: the shunt pfets are now pfet_01v8, whose threshold leaves fp near vss when the supply
+  is 1.0 V, so the followers lose their drain headroom and dp and dn fall to vss. The quads then
+  drain vc2 into vc1 within about 1 us, while the integrator capacitor on vdd pulls vi, and with
+  it the vc2 driver, down (diagnostic run of the supply deck at ff_cold with vc2, vi, vbf, dp
+  and fp saved).
+- Fix: none yet; the row is listed in signoff/pending for the crossings. Two attempts on the vc2
+  hold capacitor of tune_amp (1.8 pF, w 30 l 30), supply bench in the crossings configuration
+  with the extracted cell: at w 60 l 60 the lowest vc2 - vc1 at ff_cold was 20.9 mV; at w 80 l 80
+  (13 pF) it was 28.0 mV at ff_cold, 31.5 at tt_cold, 43.8 at ss_cold and 53.3 at tt, but the
+  range change from 2 kHz to 20 kHz at ss_cold then left vc2 - vc1 52% short of its final value
+  at 200 us (row 5%), since the larger capacitor slows vc2. The capacitor stays at w 30 l 30.
+  A fix belongs in the follower loop's headroom at low supply or in the vi coupling, not yet
+  tried.
