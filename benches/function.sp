@@ -20,6 +20,9 @@ bopc opc 0 v={(v(outp) - v(outn))*cos(2*pi*fpass*time)}
 boss oss 0 v={(v(outp) - v(outn))*sin(2*pi*fstop*time)}
 bosc osc 0 v={(v(outp) - v(outn))*cos(2*pi*fstop*time)}
 
+* One femtofarad on every node, as in the other benches that start from enable: at ff_hot their
+* time steps crowd at the enable edge, and without it this run passed 28 minutes.
+.option cshunt=1f
 .tran {0.02/fstop} {tend + 2/fstop} 0 {0.04/fstop}
 .save v(ops) v(opc) v(oss) v(osc)
 .csparam tsettle={tsettle}
