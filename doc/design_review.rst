@@ -88,8 +88,9 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The offset row is 60 whole-filter samples, and an operating point can land with
        vc2 < vc1.
      - medium
-     - Samples start from an operating point with typed node hints, and a sample off its working
-       state prints no offset.
+     - Samples start from an operating point with typed node hints and from gmin stepping
+       (``.option noopiter``, after one sample's first Newton step voided its run), and a
+       sample off its working state prints no offset.
      - offset bench; the wall time of every signoff run is printed in CI
    * - R1
      - A pole in every cell's follower loop makes the 20 kHz response peak while the gain,
@@ -183,7 +184,9 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The stall was the simulator's: model nodes with no capacitance near 0 V (design notes).
        The bench sets 1 fF on every node and runs in CI. The +2.2 mV (later 4.4 mV) came from an
        integrator that started at vss on a ramp. With one integrator capacitor on vdd the lowest
-       vc2 - vc1 is 64.6 mV at ss_cold, in the dip (runs/tuning_supply_ramp.txt).
+       vc2 - vc1 was 64.6 mV at ss_cold, in the dip (runs/tuning_supply_ramp.txt). With the
+       resized follower loops it is 24.4 mV there, and the crossings tt_cold and ff_cold miss
+       (design notes, "Tuning drained in a supply dip after the follower redesign").
      - project rows supply_ramp_cm, supply_dip_cm and supply_tuning at every corner on both
        ranges
    * - R12
@@ -205,9 +208,11 @@ the bench, row or characterisation run that covers each case, or says that its p
        ends).
      - medium
      - The ac, tuning_loop, supply, follower_loop, cmfb_loop and cell_thd benches were run at
-       every crossing on both ranges. The idle reference units of tune_amp, held by leakage,
-       were tied to vdd after the tuning-loop probe found two operating points at tt_hot. Every
-       figure holds its row except follower_loop on the 2 kHz range at ss_cold and ss_hot
-       (46.9 and 48.4 deg), which is the open pm_follower row.
-     - characterise/crossings.toml, runs/crossings.txt (ac and tuning_shaping on the schematic
-       cell, the other benches on the extracted cell)
+       every crossing on both ranges with the resized, extracted cell. The idle reference units
+       of tune_amp, held by leakage, were tied to vdd after the tuning-loop probe found two
+       operating points at tt_hot. The follower loops now keep 63.8 deg or more at every
+       crossing. Every figure holds its row except the lowest vc2 - vc1 in the supply dip at
+       tt_cold and ff_cold on the 20 kHz range (15.7 and 13.8 mV against 20 mV), which is
+       listed in signoff/pending with two recorded attempts.
+     - characterise/crossings.toml, runs/crossings.txt (extracted gm_cell, other blocks
+       schematic)

@@ -1,0 +1,77 @@
+Cutoff and follower-loop budget
+===============================
+
+The cutoff of the C : 2C : C ladder is fc = G / (2 pi C1), with G the transconductance that the
+tuning loop sets against the res_xhigh_po reference and C1 the capacitance per side of node 1.
+Three terms move it over corners: the passives (G follows the resistor's sheet as Rs^-0.58 through
+the shaped tuning current of bias_gen; C follows the MIM and gate capacitance), the residue of the
+resistor's temperature coefficient, and the cell term, which is everything by which the cell's
+transconductance at the cutoff differs from its DC value, together with the extracted wiring.
+
+Sources: G and the cell's transconductance at fc from runs/cell_ac.txt, C1 from
+runs/node_tally.txt (both schematic gm_cell, ``make cell-ac node-tally``); fc from the ac bench
+with the extracted gm_cell (runs/crossings.txt, the same netlists as the sign-off run). The C1 of
+ff_hot on the 20 kHz range is an estimate: the node tally reads the switched capacitors as
+grounded there at 1 Hz (note in runs/node_tally.txt), so the tt value is scaled by the ff_hot to
+tt ratio of the 2 kHz range (0.933).
+
+20 kHz range (window 15 to 25 kHz, 0.775 to 1.291 of its geometric centre 19.36 kHz):
+
+============  ========  =========  ==================  ===================  =====================
+corner        G (uS)    C1 (pF)    G / 2 pi C1 (kHz)   fc, extracted (kHz)  cell and wiring term
+============  ========  =========  ==================  ===================  =====================
+ss_cold       1.415     13.94      16.16               15.81                0.978
+tt            1.566     12.59      19.80               19.68                0.994
+ff_hot        1.668     11.74      22.60 (estimate)    24.00                1.062 (estimate)
+============  ========  =========  ==================  ===================  =====================
+
+2 kHz range (window 1.5 to 2.5 kHz):
+
+============  ========  =========  ==================  ===================  =====================
+corner        G (uS)    C1 (pF)    G / 2 pi C1 (Hz)    fc, extracted (Hz)   cell and wiring term
+============  ========  =========  ==================  ===================  =====================
+ss_cold       0.5441    52.93      1636                1610                 0.984
+tt            0.6083    49.42      1959                1934                 0.987
+ff_hot        0.6570    46.11      2268                2252                 0.993
+============  ========  =========  ==================  ===================  =====================
+
+Terms:
+
+- Passives and transistors together move G by -9.6% and +6.5% from tt on the 20 kHz range, and
+  C1 by +10.7% and -6.7% (estimate). G / C1 spans 16.16 to 22.60 kHz, a ratio of 1.40 against
+  the window's 1.67.
+- Temperature coefficient residue: the shaped tuning current cancels the restored coefficient
+  of res_xhigh_po at 27 C; its second-order term leaves about +0.8% at -40 C and +0.5% at 85 C
+  (analysis in cells/bias_gen.spice). The corners include it through xhigh_tc.
+- Cell term: the cell's transconductance at fc is within 0.05% to 1.24% of its DC value in
+  magnitude and within -1.6 to +2.7 deg in phase at every corner and range (runs/cell_ac.txt),
+  inside the 2% of design review R4. With the extracted wiring the term is 0.978 to 0.994 except
+  at ff_hot on the 20 kHz range, where the lead capacitors overcompensate the loop's pole
+  (2.7 deg of lead, 0.20 dB of peaking) and the estimate reads 1.06.
+- Centring: three reference units of tune_amp that serve the 20 kHz range only are 0.85 wide
+  against 0.8 (cells/tune_amp.spice), which puts that range at 15.81 to 24.00 kHz, 5.4% and 4.0%
+  inside the window. The 2 kHz range sits at 1610 to 2252 Hz, 7.3% and 9.9% inside. The
+  crossings span 15.76 to 24.05 kHz and 1610 to 2252 Hz (runs/crossings.txt).
+
+Follower loop
+-------------
+
+The follower loop sets the cell term, the peaking, the stopband, pm_follower, most of the offset
+and half of the noise, so it is sized as one (runs/follower_attempts.txt, attempt B):
+
+- Pole: the current into dp reaches the output with a -3 dB point of 120 to 135 kHz on the 2 kHz
+  range and 170 to 185 kHz on the 20 kHz range (runs/cell_ac.txt, loop_pole_hz). The loop's
+  crossover is set by the shunt and mirror gates on fp, 1.18 to 1.38 pF (fp_gates_ff), and its
+  second pole by the follower's gate-source capacitance on dp; a follower of 480 um2 left 21 deg.
+- Lead: a MIM of w 31 l 31 from each input to the opposite drain node cancels the pole's lag at
+  the cutoff (C = G / wc of the 20 kHz range).
+- Area: shunt and mirror are pfet_01v8 w 3.4 l 17 twice (116 um2 a stack), the follower
+  nfet_01v8 w 20 l 12, its load eight pfet_01v8_lvt w 7.6 l 20 in series on vbcp.
+- Current, 20 kHz range: follower 233 to 269 nA, shunt and mirror 174 to 185 nA, fixed sink 116
+  to 124 nA; on the 2 kHz range about 0.4 of those (runs/cell_ac.txt).
+- What it gives (extracted cell): pm_follower 63.8 deg or more at every corner and crossing;
+  noise 141 uV worst on the 20 kHz range (row 150 uV); offset sigma 1.84 and 2.88 mV (row 3 mV);
+  peaking 0.25 dB worst (row 0.3 dB); stopband -55.3 dB worst; power 39.8 uW at tt (row 60 uW).
+  It costs THD: -47.2 dBc at ss_cold against the -50 dBc stretch row (design notes, "THD lost
+  in the follower redesign"), and tuning headroom in a supply dip to 1.0 V at two crossings
+  (design notes, "Tuning drained in a supply dip after the follower redesign").
