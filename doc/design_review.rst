@@ -124,7 +124,8 @@ the bench, row or characterisation run that covers each case, or says that its p
        The follower loop was then resized as one (runs/follower_attempts.txt, attempt B): its
        pole sits near 130 kHz (2 kHz range) and 180 kHz (20 kHz range), and the phase-lead
        capacitors stay. A loop with no lead capacitor lagged 2.4 to 3.2 deg at 20 kHz but kept
-       as little as 21 deg of margin (step 2 there).
+       as little as 21 deg of margin (step 2 there). The budget of passives, coefficient
+       residue and cell term is in doc/budget.rst.
      - rows cutoff_20k and cutoff_2k at every corner; the ac bench at the crossings
        (runs/crossings.txt)
    * - R5

@@ -2,7 +2,7 @@
 
 darter-quad is the anti-aliasing filter of a vibration channel on SKY130. It is a fully
 differential third-order Butterworth low-pass built as a Gm-C ladder, with a 20 kHz and a 2 kHz
-range chosen by one pin, and it draws 32 uW at 1.8 V. Every transconductor is the
+range chosen by one pin, and it draws 40 uW at 1.8 V. Every transconductor is the
 four-transistor triode quad of nfet_01v8 devices with two source-follower loops holding its drains
 equal, so G = K (vc2 - vc1) ("New CMOS Fully-Differential Transconductor and Application to a
 Fully-Differential Gm-C Filter", section II). A replica cell and a res_xhigh_po reference set
@@ -34,26 +34,26 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 
 | figure | limit | tt, 20 kHz | tt, 2 kHz | worst corner | status |
 |---|---|---|---|---|---|
-| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.07 dB | -0.04 dB | -0.17 dB (ss_cold, 20 kHz) | met |
-| gain of a tone at 10 fc, from enable | at most -40 dB | -48.5 dB | -58.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.4 kHz | 1.95 kHz | 15.26 and 23.94 kHz, 1617 and 2266 Hz (ss_cold, ff_hot) | met |
-| DC gain | -0.5 to 0.5 dB | -0.004 dB | -0.008 dB | -0.022 dB (ff_hot, 2 kHz) | met |
-| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.09 dB (ff_hot, 20 kHz) | met |
-| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -58.6 dBc | | -56.3 dBc (ff_hot) | met |
-| output noise (.noise) | 150 uV, 300 uV | 160 uV | 95 uV | 173 uV (ff_hot, 20 kHz) | open (20 kHz) |
-| power, reference included | at most 60 uW | 32.3 uW | | tt only | met |
-| follower-loop phase margin | at least 50 deg | 60.9 deg | 51.1 deg | 46.9 deg (ss_cold, 2 kHz) | open |
-| tuning-loop phase margin | at least 50 deg | | | 76.1 deg (ff_hot, 20 kHz) | met |
-| common-mode loop phase margin | at least 50 deg | | | 66.6 deg (tt, 2 kHz) | met |
-| output common mode 200 us after enable | at most 10 mV | | | 5.5 mV (ff_hot, 20 kHz) | met |
-| input offset, sigma of 30 samples | at most 3 mV | 3.3 mV | 4.9 mV | tt only | open |
-| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | | | 0.54 mV (ss_cold), 0.03% (ff_hot) | met |
-| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 1.0 mV (ss_cold, 2 kHz) | met |
-| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 98 mV | 106 mV | 64.6 mV (ss_cold, 20 kHz) | met |
-| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 54.5 dB (tt, 2 kHz) | met |
-| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -48.7 dB | -59.9 dB | -48.2 dB (ss_cold, 20 kHz) | met |
-| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | | | -54.3 dBc (ff_hot, 2 kHz) | met |
-| area of the drawn gm_cell | | 13,376 um2 | | | |
+| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.02 dB | -0.03 dB | -0.27 dB (ss_cold, 20 kHz) | met |
+| gain of a tone at 10 fc, from enable | at most -40 dB | -53.8 dB | -58.9 dB | -53.8 dB (tt, 20 kHz) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.68 kHz | 1934 Hz | 15.81 and 24.00 kHz, 1610 and 2252 Hz (ss_cold, ff_hot) | met |
+| DC gain | -0.5 to 0.5 dB | -0.002 dB | -0.004 dB | -0.012 dB (ff_hot, 2 kHz) | met |
+| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.20 dB (ff_hot, 20 kHz) | met |
+| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.5 dBc | | -46.9 dBc (ss_cold) | met, stretch missed |
+| output noise (.noise) | 150 uV, 300 uV | 128 uV | 79 uV | 140 uV (ff_hot, 20 kHz) | met |
+| power, reference included | at most 60 uW | 39.8 uW | | tt only | met |
+| follower-loop phase margin | at least 50 deg | 72.3 deg | 65.7 deg | 65.4 deg (ff_hot, 2 kHz) | met |
+| tuning-loop phase margin | at least 50 deg | | | 75.8 deg (ff_hot, 2 kHz) | met |
+| common-mode loop phase margin | at least 50 deg | | | 57.1 deg (ff_hot, 2 kHz) | met |
+| output common mode 200 us after enable | at most 10 mV | 1.1 mV | 3.9 mV | 3.9 mV (tt, 2 kHz) | met |
+| input offset, sigma of 30 samples | at most 3 mV | 1.81 mV | 2.88 mV | tt only | met |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | | | 12.3 mV (tt, 20 to 2 kHz), 52.1% (ss_cold, 2 to 20 kHz) | open |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 1.8 mV (ss_cold, 20 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 38.8 mV | 73.4 mV | 24.4 mV (ss_cold, 20 kHz) | met; two crossings miss |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 56.6 dB (tt, 2 kHz) | met |
+| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -59.8 dB | -55.3 dB (tt, 20 kHz) | met |
+| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | | | -49.6 dBc (ff_hot, 2 kHz) | met, stretch missed |
+| area of the drawn gm_cell | | 20,175 um2 | | | |
 
 ![Frequency response at tt](doc/frequency_response.png)
 
@@ -64,17 +64,20 @@ The plot is made by `make demo` (ac bench, extracted gm_cell, tt).
 Notes on the table:
 
 - The sign-off table gives the worst corner of each row. The tt columns of the follower-loop
-  margin come from runs/follower_loop.txt and those of the lowest vc2 - vc1 from
-  runs/tuning_supply_ramp.txt, both with the extracted gm_cell on the same netlists.
+  margin and of the lowest vc2 - vc1 come from runs/crossings.txt, whose tt crossing is the
+  sign-off's tt, with the extracted gm_cell on the same netlists.
 - The resistor's temperature coefficient, which ngspice drops and the corners restore through
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
-  crossings of characterise/crossings.toml (runs/crossings.txt, schematic gm_cell).
+  crossings of characterise/crossings.toml (runs/crossings.txt, extracted gm_cell). The budget
+  of passives, coefficient residue and cell term is in doc/budget.rst.
 - The follower-loop probe opens each loop at the follower's drain and finds the shunt and mirror
   gates there by net and pin, since the extracted netlist numbers its devices afresh.
-- The follower, common-mode, tuning-loop, supply and one-cell benches were also run at the eight
-  crossings of characterise/crossings.toml with the extracted cell (runs/crossings.txt). Only the
-  follower loops on the 2 kHz range miss there, at ss_cold and ss_hot.
+- The ac, follower, common-mode, tuning-loop, supply and one-cell benches were also run at the
+  eight crossings of characterise/crossings.toml with the extracted cell (runs/crossings.txt).
+  Only the lowest vc2 - vc1 in the 10 us supply dip to 1.0 V misses there, at tt_cold and
+  ff_cold on the 20 kHz range (15.7 and 13.8 mV against 20 mV); it is listed in
+  signoff/pending.
 - Every open item, with its reason, is in `signoff/pending`.
 
 ## Pins
@@ -122,6 +125,6 @@ saturation-margin, switch, cell-offset and node-tally runs.
 | signoff/ | the configuration, the locked limits and the list of open items |
 | characterise/ | decks and configuration of the characterisation runs |
 | runs/ | recorded characterisation and sign-off figures, each with the command that made it |
-| doc/ | design review table, design notes and plots |
+| doc/ | design review table, design notes, cutoff and follower-loop budget (budget.rst), plots |
 | layout/ | the klayout.db script that draws gm_cell, and the script of its picture |
 | tests/ | unit tests of the loop probe, their test decks and the planted faults |
