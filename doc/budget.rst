@@ -70,8 +70,10 @@ and half of the noise, so it is sized as one (runs/follower_attempts.txt, attemp
 - Current, 20 kHz range: follower 233 to 269 nA, shunt and mirror 174 to 185 nA, fixed sink 116
   to 124 nA; on the 2 kHz range about 0.4 of those (runs/cell_ac.txt).
 - What it gives (extracted cell): pm_follower 63.8 deg or more at every corner and crossing;
-  noise 141 uV worst on the 20 kHz range (row 150 uV); offset sigma 1.84 and 2.88 mV (row 3 mV);
+  noise 140 uV worst on the 20 kHz range (row 150 uV); offset sigma 1.81 and 2.88 mV (row 3 mV);
   peaking 0.25 dB worst (row 0.3 dB); stopband -55.3 dB worst; power 39.8 uW at tt (row 60 uW).
-  It costs THD: -47.2 dBc at ss_cold against the -50 dBc stretch row (design notes, "THD lost
-  in the follower redesign"), and tuning headroom in a supply dip to 1.0 V at two crossings
-  (design notes, "Tuning drained in a supply dip after the follower redesign").
+  It costs THD: -46.9 dBc at ss_cold against the -50 dBc stretch row (design notes, "THD lost
+  in the follower redesign"), tuning headroom in a supply dip to 1.0 V at two crossings
+  (design notes, "Tuning drained in a supply dip after the follower redesign"), and the
+  range change while running (design notes, "Slow range change after the follower redesign").
+  The sign-off figures are those of runs/signoff_table.md.

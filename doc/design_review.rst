@@ -143,8 +143,10 @@ the bench, row or characterisation run that covers each case, or says that its p
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
        with the nodes when they are grounded.
      - medium
-     - No change: the range-change rows are met at every corner in both directions, 0.53 mV
-       and 0.07% worst (runs/signoff_table.md).
+     - The range-change rows were met at every corner in both directions, 0.53 mV and 0.07%
+       worst, before the follower redesign. With the resized cell they miss: 12.3 mV at tt
+       (20 to 2 kHz) and 52.1% at ss_cold (2 to 20 kHz) (runs/signoff_table.md); the cause is not
+       yet found and both rows are in signoff/pending.
      - project rows range_cm and range_tuning (range_change bench) at every corner, both
        directions
    * - R7
