@@ -306,8 +306,7 @@ Slow range change after the follower redesign
   mode is 12.3 mV from its final value 200 us after a change from 20 kHz to 2 kHz at tt (6.1 mV
   at ss_cold), and vc2 - vc1 is 52.1% from its final value 200 us after a change from 2 kHz to
   20 kHz at ss_cold (19.8% at tt, 20 to 2 kHz). Before the redesign the worst figures were
-  0.54 mV and 0.03% (runs/signoff_table.md and its history). At ss_cold, 2 to 20 kHz, vc2 - vc1
-  stood at 0.215 V at the check against a final 0.141 V.
+  0.54 mV and 0.03% (runs/signoff_table.md and its history).
 - Cause: not found yet. The runs at ff_hot, the only corner checked while the cell was resized,
   met both rows (0.29 mV, 1.03%), and the tt and ss_cold runs were first seen in the sign-off
   run. A slow fall of vc2 after the switch to the 20 kHz range, or a slow vbf after the replica
