@@ -277,6 +277,10 @@ Slow start-up runs at ff_hot
   the redesign; it is left as it is, and the extra steps cost time only.
 - Fix: the startup and range_change benches set ``.option cshunt=1f``, as the supply bench does.
   The 20 kHz run then took 763 s and the 2 kHz run 648 s, with cm_settle at 0.33 and 1.70 mV.
+  The function bench starts from enable too: its ff_hot run on the 20 kHz range passed 28 minutes
+  in a CI run, so it sets the same option, and the three benches that start from enable get
+  45 minutes a run in signoff/darter_quad.toml. In the next CI run, on a machine loaded by the
+  sign-off's own eight runs, that function run took 1697 s and the start-up run 1297 s.
 
 Tuning drained in a supply dip after the follower redesign
 ----------------------------------------------------------
