@@ -299,9 +299,11 @@ Tuning drained in a supply dip after the follower redesign
   with the extracted cell: at w 60 l 60 the lowest vc2 - vc1 at ff_cold was 20.9 mV; at w 80 l 80
   (13 pF) it was 28.0 mV at ff_cold, 31.5 at tt_cold, 43.8 at ss_cold and 53.3 at tt, but the
   range change from 2 kHz to 20 kHz at ss_cold then left vc2 - vc1 52% short of its final value
-  at 200 us (row 5%), since the larger capacitor slows vc2. The capacitor stays at w 30 l 30.
-  A fix belongs in the follower loop's headroom at low supply or in the vi coupling, not yet
-  tried.
+  at 200 us (row 5%), and the capacitor was put back to w 30 l 30. The sign-off run later showed
+  the same 52.1% with w 30 l 30 ("Slow range change after the follower redesign"), so that
+  reason for dropping the larger capacitor does not hold; it is to be tried again once the range
+  change is mended. A fix in the follower loop's headroom at low supply or in the vi coupling is
+  not yet tried either.
 
 Slow range change after the follower redesign
 ---------------------------------------------
