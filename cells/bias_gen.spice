@@ -218,34 +218,34 @@ xbcn2 bcn1 vbcn bcn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1
 xbcn3 bcn2 vbcn bcn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xbcn4 bcn3 vbcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xbcnoff vbcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* A PMOS diode sets vbcp, so vdd - vbcp tracks the mirror's own source-gate voltage.
+* A PMOS diode sets vbcpd, so vdd - vbcpd tracks the mirror's own source-gate voltage.
 * Its density steps with range like the mirror current: two columns, or five on 2 kHz.
-xbcpk1 vbcp vbn bcpk1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
+xbcpk1 vbcpd vbn bcpk1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
 xbcpk2 bcpk1 vbn bcpk2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
 xbcpk3 bcpk2 vbn bcpk3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
 xbcpk4 bcpk3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=20 as=0.38 ad=0.38 ps=3.18 pd=3.18
-xbcpa1 vbcp vbcp bcpa1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpa2 bcpa1 vbcp bcpa2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpa3 bcpa2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpb1 vbcp vbcp bcpb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpb2 bcpb1 vbcp bcpb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpb3 bcpb2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpcs bcpc rsel vbcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xbcpc1 bcpc vbcp bcpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpc2 bcpc1 vbcp bcpc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpc3 bcpc2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpds bcpd rsel vbcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xbcpd1 bcpd vbcp bcpd1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpd2 bcpd1 vbcp bcpd2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpd3 bcpd2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpes bcpe rsel vbcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xbcpe1 bcpe vbcp bcpe1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpe2 bcpe1 vbcp bcpe2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpe3 bcpe2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xbcpoff vbcp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpa1 vbcpd vbcpd bcpa1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpa2 bcpa1 vbcpd bcpa2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpa3 bcpa2 vbcpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpb1 vbcpd vbcpd bcpb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpb2 bcpb1 vbcpd bcpb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpb3 bcpb2 vbcpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpcs bcpc rsel vbcpd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpc1 bcpc vbcpd bcpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpc2 bcpc1 vbcpd bcpc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpc3 bcpc2 vbcpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpds bcpd rsel vbcpd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpd1 bcpd vbcpd bcpd1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpd2 bcpd1 vbcpd bcpd2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpd3 bcpd2 vbcpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpes bcpe rsel vbcpd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbcpe1 bcpe vbcpd bcpe1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpe2 bcpe1 vbcpd bcpe2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpe3 bcpe2 vbcpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xbcpoff vbcpd en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * SLEW ASSIST
-* The PMOS lines, vbnr and vbcp carry tens of pF of gates on sub-uA currents. Each line has
+* The PMOS lines and vbnr carry tens of pF of gates on sub-uA currents. Each line has
 * a copy of its own diode set against a small fixed current; while the copy carries less, the
 * detector node turns on a current-limited path that pulls the line towards its settled level.
 xaps vbp_s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6
@@ -266,17 +266,6 @@ xavoff vbpr_s en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 
 xavsw vbpr vbpr_s avl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xavl avl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-xacs1 vbcp_s vbcp acs1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xacs2 acs1 vbcp acs2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xacs3 acs2 vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xacc1 vbcp_s vbn acc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xacc2 acc1 vbn acc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xacc3 acc2 vbn acc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xacc4 acc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xacoff vbcp_s en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xacsw vbcp vbcp_s acl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xacl acl vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
-
 xans1 vbnr_s vbnr ans1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xans2 ans1 vbnr ans2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xans3 ans2 vbnr ans3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -287,6 +276,17 @@ xanoff vbnr_s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 p
 xanl anl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xansw anl vbnr_s vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* VBCP LINE BUFFER
+* vbcp carries the gates of every follower load and cascode, about 200 pF, and steps by 0.11 to
+* 0.14 V with the range. A unity-gain OTA on a 2 uA tail copies the diode onto it: 10 mV/us of
+* slew and a 1/gm of about 60 kohm, against the diode's 2 Mohm on 108 nA.
+xcbt cbs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.6 pd=20.6
+xcbi cbm vbcpd cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xcbo vbcp vbcp cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xcbm cbm cbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcbk vbcp cbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcboff vbcp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * WIRE LOAD ESTIMATES
 cwvbn vbn vss 100f
 cwvbnr vbnr vss 150f
@@ -294,6 +294,7 @@ cwvbp vbp vss 100f
 cwvbpr vbpr vss 150f
 cwvbcn vbcn vss 150f
 cwvbcp vbcp vss 150f
+cwvbcpd vbcpd vss 50f
 cwvbt vbt vss 50f
 cwptp ptp vss 50f
 cwptg ptg vss 50f
