@@ -125,7 +125,9 @@ xvk1 vc2 vbn vk1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd
 xvk2 vk1 vbn vk2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xvk3 vk2 vbn vk3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xvk4 vk3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcvc2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* In a dip of the supply to 1.0 V the followers lose their headroom and the quads drain vc2 into
+* vc1; 13 pF here holds vc2 - vc1 above 35 mV through a 10 us dip at every crossing.
+xcvc2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * START-UP CLAMP
 * The clamp follower copies a 20 nA diode at 32 times its W/L. It holds vc2 a few tens of mV
