@@ -277,10 +277,10 @@ xanl anl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58
 xansw anl vbnr_s vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * VBCP LINE BUFFER
-* vbcp carries the gates of every follower load and cascode, about 200 pF, and steps by 0.11 to
-* 0.14 V with the range. A unity-gain OTA on a 2 uA tail copies the diode onto it: 10 mV/us of
-* slew and a 1/gm of about 60 kohm, against the diode's 2 Mohm on 108 nA.
-xcbt cbs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.6 pd=20.6
+* vbcp carries the gates of every follower load and cascode, about 200 pF, and steps by 0.14 to
+* 0.21 V with the range. A unity-gain OTA on a 4 uA tail copies the diode onto it: 20 mV/us of
+* slew and a 1/gm near 20 kohm, against the diode's 2 Mohm on 108 nA.
+xcbt cbs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
 xcbi cbm vbcpd cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
 xcbo vbcp vbcp cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
 xcbm cbm cbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
