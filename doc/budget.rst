@@ -77,3 +77,27 @@ and half of the noise, so it is sized as one (runs/follower_attempts.txt, attemp
   (design notes, "Tuning drained in a supply dip after the follower redesign"), and the
   range change while running (design notes, "Slow range change after the follower redesign").
   The sign-off figures are those of runs/signoff_table.md.
+
+Bias lines
+----------
+
+Every bias line that moves with en or rsel should settle within 50 us at every corner. The
+range-change figures below are the last time after a range step at which the line is more than
+1% of its step from its final value (runs/range_change_attempts.txt, extracted gm_cell, range_change
+deck with the lines saved).
+
+=======  ==================================  ================================  ==================
+line     load                                drive                             settles (us)
+=======  ==================================  ================================  ==================
+vbcp     follower loads and cascodes of ten  unity-gain OTA, 4 uA tail, from   SETTLE_VBCP
+         cells, 24,600 um2 of gate, about    the range-stepped diode (vbcpd)
+         150 to 200 pF
+vbnr     output sinks of ten cells, about    range-stepped nfet diode,         51 to 87
+         22 to 25 pF                         0.14 uA, and its slew assist
+vbf      follower gates of nine cells,       follower diode of the replica,    38 to 114
+         about 25 pF                         and its slew assist
+=======  ==================================  ================================  ==================
+
+vbcp meets the budget. vbnr and vbf do not, though both range-change rows hold with a wide
+margin. vbf follows vc2 as well as its own diode, so its figure includes the tuning loop's
+settling. Neither line is buffered yet.

@@ -287,34 +287,41 @@ Tuning drained in a supply dip after the follower redesign
 
 - Symptom: in the supply bench, the lowest vc2 - vc1 through the 10 us dip to 1.0 V fell to
   13.8 mV at the ff_cold crossing and 15.7 mV at tt_cold on the 20 kHz range (row 20 mV), and to
-  24.4 mV at ss_cold; before the follower redesign it was 65 mV or more (runs/crossings.txt and
+  24.4 mV at ss_cold. Before the follower redesign it was 65 mV or more (runs/crossings.txt and
   its history).
-- Cause: the shunt pfets are now pfet_01v8, whose threshold leaves fp near vss when the supply
-  is 1.0 V, so the followers lose their drain headroom and dp and dn fall to vss. The quads then
-  drain vc2 into vc1 within about 1 us, while the integrator capacitor on vdd pulls vi, and with
-  it the vc2 driver, down (diagnostic run of the supply deck at ff_cold with vc2, vi, vbf, dp
-  and fp saved).
-- Fix: none yet; the row is listed in signoff/pending for the crossings. Two attempts on the vc2
-  hold capacitor of tune_amp (1.8 pF, w 30 l 30), supply bench in the crossings configuration
-  with the extracted cell: at w 60 l 60 the lowest vc2 - vc1 at ff_cold was 20.9 mV; at w 80 l 80
-  (13 pF) it was 28.0 mV at ff_cold, 31.5 at tt_cold, 43.8 at ss_cold and 53.3 at tt, but the
-  range change from 2 kHz to 20 kHz at ss_cold then left vc2 - vc1 52% short of its final value
-  at 200 us (row 5%), and the capacitor was put back to w 30 l 30. The sign-off run later showed
-  the same 52.1% with w 30 l 30 ("Slow range change after the follower redesign"), so that
-  reason for dropping the larger capacitor does not hold; it is to be tried again once the range
-  change is mended. A fix in the follower loop's headroom at low supply or in the vi coupling is
-  not yet tried either.
+- Cause: the shunt pfets are now pfet_01v8. At a supply of 1.0 V their threshold leaves fp near
+  vss, so the followers lose their drain headroom and dp and dn fall to vss. The quads then drain
+  vc2 into vc1 within about 1 us, while the integrator capacitor on vdd pulls vi, and with it
+  the vc2 driver, down. This was seen in a diagnostic run of the supply deck at ff_cold with vc2,
+  vi, vbf, dp and fp saved.
+- Fix: two things together. The first is the vbcp buffer of the next entry. Before it, vbcp was
+  still hundreds of microseconds from its level when the dip came. With it alone the lowest
+  point is 21.4 mV at ff_cold and 27.5 mV at tt_cold. The second is the vc2 hold capacitor of
+  tune_amp, raised from 1.8 pF (w 30 l 30) to 13 pF (w 80 l 80). That gives 35.6 mV at ff_cold
+  and 42.6 mV at tt_cold (runs/range_change_attempts.txt). This was the third attempt on the
+  capacitor. The second had been dropped only because the range change failed, and that failure
+  is now mended. The tuning loop keeps 74.7 deg or more at tt, ss_cold and ff_hot with the
+  larger capacitor.
 
 Slow range change after the follower redesign
 ---------------------------------------------
 
-- Symptom: with the resized cell, the range_change bench misses both its rows: the output common
-  mode is 12.3 mV from its final value 200 us after a change from 20 kHz to 2 kHz at tt (6.1 mV
-  at ss_cold), and vc2 - vc1 is 52.1% from its final value 200 us after a change from 2 kHz to
-  20 kHz at ss_cold (19.8% at tt, 20 to 2 kHz). Before the redesign the worst figures were
-  0.54 mV and 0.03% (runs/signoff_table.md and its history).
-- Cause: not found yet. The runs at ff_hot, the only corner checked while the cell was resized,
-  met both rows (0.29 mV, 1.03%), and the tt and ss_cold runs were first seen in the sign-off
-  run. A slow fall of vc2 after the switch to the 20 kHz range, or a slow vbf after the replica
-  diode's sections switch, are the first suspects.
-- Fix: none yet; both rows are in signoff/pending with their figures.
+- Symptom: with the resized cell, the range_change bench missed both of its rows. 200 us after
+  a change from 20 kHz to 2 kHz at tt, the output common mode was 12.3 mV from its final value.
+  200 us after a change from 2 kHz to 20 kHz at ss_cold, vc2 - vc1 was 52.1% from its final
+  value. Before the redesign the worst figures were 0.54 mV and 0.03%.
+- Cause: vbcp, the gate line of every follower load and cascode, carries about 200 pF. It was
+  set by a diode of 108 nA whose column count steps with rsel, so the line took milliseconds to
+  move. The follower redesign put sixteen 7.6 by 20 um loads a cell on it. At ss_cold vbcp fell
+  only from 0.681 V to 0.604 V in the first 200 us, against a final 0.539 V. At tt it rose from
+  0.913 V to 0.988 V, against a final 1.024 V. Meanwhile the follower loads of the replica
+  carried the old range's current, and its outputs routp and routn collapsed to about 10 mV
+  from 20 to 150 us. At tt on the 20 kHz range vbcp had not even settled after enable: 0.913 V
+  at 420 us against 0.846 V at rest. vbnr and vbf settle within about 40 us, so neither is the
+  cause (runs/range_change_attempts.txt).
+- Fix: a unity-gain OTA in bias_gen drives vbcp from the diode, which now sits on a node of a
+  few pF (vbcpd). The OTA has a pfet_01v8_lvt input pair on a 4 uA tail from vbp and an nfet
+  mirror. It slews the line at about 20 mV/us and settles it within 23 to 47 us of a range step.
+  A 2 uA tail took up to 61 us. The offset is -3.3 to +1.5 mV over the corners, under 1.3% of the
+  load current. The old slew assist on vbcp was removed. The range-change rows read 0.38 mV and
+  0.04% worst at tt, ss_cold and ff_hot (runs/range_change_attempts.txt, attempt 2).

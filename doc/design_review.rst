@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had the requirements and the plan only.
 They worked concrete cases through it by hand, and each finding below changed the plan. A second
 reading of the revised plan added the cases R1 to R3, and a reading of the first landed filter
-added R4 to R8. The cases R9 to R14 came up while the corners were closed. The last column names
+added R4 to R8. The cases R9 to R14 came up while the corners were closed, and a reading of the
+corners landing added R15 to R20. The last column names
 the bench, row or characterisation run that covers each case, or says that its part is not built yet.
 
 .. list-table::
@@ -143,10 +144,9 @@ the bench, row or characterisation run that covers each case, or says that its p
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
        with the nodes when they are grounded.
      - medium
-     - The range-change rows were met at every corner in both directions, 0.53 mV and 0.07%
-       worst, before the follower redesign. With the resized cell they miss: 12.3 mV at tt
-       (20 to 2 kHz) and 52.1% at ss_cold (2 to 20 kHz) (runs/signoff_table.md); the cause is not
-       yet found and both rows are in signoff/pending.
+     - No keeper was needed: the cmfb start-up sources restore the nodes within about 15 us.
+       The range-change rows were met before the follower redesign and missed after it, from
+       the slow vbcp line of R15, which is now buffered (runs/range_change_attempts.txt).
      - project rows range_cm and range_tuning (range_change bench) at every corner, both
        directions
    * - R7
@@ -188,8 +188,10 @@ the bench, row or characterisation run that covers each case, or says that its p
        The bench sets 1 fF on every node and runs in CI. The +2.2 mV (later 4.4 mV) came from an
        integrator that started at vss on a ramp. With one integrator capacitor on vdd the lowest
        vc2 - vc1 was 64.6 mV at ss_cold, in the dip (runs/tuning_supply_ramp.txt). With the
-       resized follower loops it is 24.4 mV there, and the crossings tt_cold and ff_cold miss
-       (design notes, "Tuning drained in a supply dip after the follower redesign").
+       resized follower loops it fell to 24.4 mV there and missed at the crossings tt_cold and
+       ff_cold. With vbcp buffered and a 13 pF vc2 hold capacitor it is above 35 mV at those
+       crossings (design notes, "Tuning drained in a supply dip after the follower redesign";
+       runs/range_change_attempts.txt, runs/crossings.txt).
      - project rows supply_ramp_cm, supply_dip_cm and supply_tuning at every corner on both
        ranges
    * - R12
@@ -214,8 +216,54 @@ the bench, row or characterisation run that covers each case, or says that its p
        every crossing on both ranges with the resized, extracted cell. The idle reference units
        of tune_amp, held by leakage, were tied to vdd after the tuning-loop probe found two
        operating points at tt_hot. The follower loops now keep 63.8 deg or more at every
-       crossing. Every figure holds its row except the lowest vc2 - vc1 in the supply dip at
-       tt_cold and ff_cold on the 20 kHz range (15.7 and 13.8 mV against 20 mV), which is
-       listed in signoff/pending with two recorded attempts.
+       crossing. The lowest vc2 - vc1 in the supply dip missed at tt_cold and ff_cold on the
+       20 kHz range until vbcp was buffered and the vc2 hold capacitor raised (R11).
      - characterise/crossings.toml, runs/crossings.txt (extracted gm_cell, other blocks
        schematic)
+   * - R15
+     - vbcp, the gate line of every follower load and cascode (about 200 pF), is set by a 108 nA
+       diode whose column count steps with the range. After a range change it takes 580 to
+       810 us to settle, the replica's outputs collapse meanwhile, and the range-change rows
+       miss (12.3 mV at tt, 52.1% at ss_cold).
+     - high
+     - A unity-gain OTA in bias_gen (4 uA tail, pfet_01v8_lvt pair) drives vbcp from the diode.
+       vbcp settles within 23 to 47 us of a range step at tt, ss_cold and ff_hot, inside the
+       50 us of the bias-line budget (doc/budget.rst), and both range-change rows are met.
+     - project rows range_cm and range_tuning at every corner, both directions;
+       runs/range_change_attempts.txt
+   * - R16
+     - At 1.62 V the output cascodes, the sinks and the follower load's top device leave
+       saturation with the nodes at vcm +/-0.12 V, which costs about 5 dB of THD at ss_cold.
+     - medium
+     - Not built yet: the headroom budget at 1.62 V and -40 C, and the margins bench as a row.
+     - stretch row thd_stretch (missed, signoff/pending); ``make margins`` (runs/margins.txt)
+   * - R17
+     - ``make demo`` judges each range's run against the other range's cutoff row and prints two
+       missed rows, and its plot says schematic though gm_cell is extracted.
+     - low
+     - Not built yet.
+     - ``.ci/run`` runs the demo
+   * - R18
+     - After enable, vbcp's slew assist let go at about 39% of the line's current, and vc2 - vc1
+       still moved by 6% between 200 and 300 us.
+     - medium
+     - The vbcp buffer of R15 replaces the assist, and vbcp now settles within 53 to 93 us of
+       enable. 200 us after enable vc2 - vc1 is within 0.2% of its final value on the 20 kHz
+       range at tt and ss_cold, 1.7% at tt on the 2 kHz range, and 7.9% at ss_cold on the
+       2 kHz range, where the tuning loop itself is still recovering. The row on vc2 - vc1
+       after enable is not built yet.
+     - row cm_settle; runs/range_change_attempts.txt
+   * - R19
+     - Once vbcp is fast, vbnr (about 22 to 25 pF on 0.14 uA) is the next slow line at a range
+       change.
+     - medium
+     - Simulated: vbnr settles within 51 to 87 us of a range step, over the 50 us budget, while
+       both range-change rows are met. It is not buffered yet.
+     - project rows range_cm and range_tuning; runs/range_change_attempts.txt
+   * - R20
+     - The follower xfp keeps only 16.5 mV of saturation margin at ss_cold on the 20 kHz range,
+       and neither vbcp, vbcn nor vcm reaches it.
+     - medium
+     - Not built yet: a lower source-gate voltage for shunt and mirror, with the follower loop
+       set again.
+     - ``make margins`` (runs/margins.txt); cell_thd at ss_cold
