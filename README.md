@@ -34,25 +34,25 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 
 | figure | limit | tt, 20 kHz | tt, 2 kHz | worst corner | status |
 |---|---|---|---|---|---|
-| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.02 dB | -0.03 dB | -0.27 dB (ss_cold, 20 kHz) | met |
-| gain of a tone at 10 fc, from enable | at most -40 dB | -53.8 dB | -58.9 dB | -53.8 dB (tt, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.68 kHz | 1934 Hz | 15.81 and 24.00 kHz, 1610 and 2252 Hz (ss_cold, ff_hot) | met |
+| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.01 dB | -0.03 dB | -0.21 dB (ss_cold, 20 kHz) | met |
+| gain of a tone at 10 fc, from enable | at most -40 dB | -55.0 dB | -58.9 dB | -55.0 dB (tt, 20 kHz) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.69 kHz | 1934 Hz | 15.80 and 24.03 kHz, 1610 and 2252 Hz (ss_cold, ff_hot) | met |
 | DC gain | -0.5 to 0.5 dB | -0.002 dB | -0.004 dB | -0.012 dB (ff_hot, 2 kHz) | met |
-| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.20 dB (ff_hot, 20 kHz) | met |
-| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.5 dBc | | -46.9 dBc (ss_cold) | met, stretch missed |
+| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.21 dB (ff_hot, 20 kHz) | met |
+| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.4 dBc | | -46.8 dBc (ss_cold) | met, stretch missed |
 | output noise (.noise) | 150 uV, 300 uV | 128 uV | 79 uV | 140 uV (ff_hot, 20 kHz) | met |
-| power, reference included | at most 60 uW | 39.8 uW | | tt only | met |
-| follower-loop phase margin | at least 50 deg | 72.3 deg | 65.7 deg | 65.4 deg (ff_hot, 2 kHz) | met |
-| tuning-loop phase margin | at least 50 deg | | | 75.8 deg (ff_hot, 2 kHz) | met |
-| common-mode loop phase margin | at least 50 deg | | | 57.1 deg (ff_hot, 2 kHz) | met |
-| output common mode 200 us after enable | at most 10 mV | 1.1 mV | 3.9 mV | 3.9 mV (tt, 2 kHz) | met |
-| input offset, sigma of 30 samples | at most 3 mV | 1.81 mV | 2.88 mV | tt only | met |
-| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | | | 12.3 mV (tt, 20 to 2 kHz), 52.1% (ss_cold, 2 to 20 kHz) | open |
-| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 1.8 mV (ss_cold, 20 kHz) | met |
-| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 38.8 mV | 73.4 mV | 24.4 mV (ss_cold, 20 kHz) | met; two crossings miss |
-| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 56.6 dB (tt, 2 kHz) | met |
+| power, reference included | at most 60 uW | 39.6 uW | | tt only | met |
+| follower-loop phase margin | at least 50 deg | 72.3 deg | 65.8 deg | 65.2 deg (ff_hot, 2 kHz) | met |
+| tuning-loop phase margin | at least 50 deg | 75.4 deg | 75.1 deg | 74.7 deg (ff_hot, 2 kHz) | met |
+| common-mode loop phase margin | at least 50 deg | 59.8 deg | 62.2 deg | 55.9 deg (ff_hot, 2 kHz) | met |
+| output common mode 200 us after enable | at most 10 mV | 0.44 mV | 4.6 mV | 4.6 mV (tt, 2 kHz) | met |
+| input offset, sigma of 30 samples | at most 3 mV | 2.07 mV | 3.13 mV | tt only | open (2 kHz) |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.048 mV, 0.015% | 0.004 mV, 0.008% | 0.38 mV, 0.041% (ff_hot, 20 to 2 kHz) | met |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 0.29 mV (ff_hot, 2 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.8 mV | 76.7 mV | 46.1 mV (ss_cold, 20 kHz) | met |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 63.1 dB (tt, 2 kHz) | met |
 | stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -59.8 dB | -55.3 dB (tt, 20 kHz) | met |
-| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | | | -49.6 dBc (ff_hot, 2 kHz) | met, stretch missed |
+| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -52.3 dBc | -50.4 dBc | -49.8 dBc (ff_hot, 2 kHz) | met, stretch missed |
 | area of the drawn gm_cell | | 20,175 um2 | | | |
 
 ![Frequency response at tt](doc/frequency_response.png)
@@ -63,9 +63,12 @@ The plot is made by `make demo` (ac bench, extracted gm_cell, tt).
 
 Notes on the table:
 
-- The sign-off table gives the worst corner of each row. The tt columns of the follower-loop
-  margin and of the lowest vc2 - vc1 come from runs/crossings.txt, whose tt crossing is the
-  sign-off's tt, with the extracted gm_cell on the same netlists.
+- The sign-off table gives the worst corner of each row, and the tt columns come from the
+  same run's values (build/signoff/darter_quad/spec/values.csv). Where a row has several loops,
+  the tt column gives the lowest margin.
+- The offset row on the 2 kHz range sits at its limit. Two 30-sample estimates of the same cell
+  design read 2.88 and 3.13 mV, and the later one is the sign-off figure
+  (runs/offset_draws.txt). It is listed in signoff/pending.
 - The resistor's temperature coefficient, which ngspice drops and the corners restore through
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
@@ -75,9 +78,11 @@ Notes on the table:
   gates there by net and pin, since the extracted netlist numbers its devices afresh.
 - The ac, follower, common-mode, tuning-loop, supply and one-cell benches were also run at the
   eight crossings of characterise/crossings.toml with the extracted cell (runs/crossings.txt).
-  Only the lowest vc2 - vc1 in the 10 us supply dip to 1.0 V misses there, at tt_cold and
-  ff_cold on the 20 kHz range (15.7 and 13.8 mV against 20 mV); it is listed in
-  signoff/pending.
+  Every figure there holds its row. The lowest vc2 - vc1 in the supply dip is 35.5 mV, at
+  ff_cold on the 20 kHz range.
+- vbcp, the gate line of the follower loads and cascodes, is driven by a unity-gain buffer in
+  bias_gen, so it settles within 23 to 47 us of a range change (runs/range_change_attempts.txt,
+  doc/budget.rst).
 - Every open item, with its reason, is in `signoff/pending`.
 
 ## Pins
