@@ -325,3 +325,16 @@ Slow range change after the follower redesign
   A 2 uA tail took up to 61 us. The offset is -3.3 to +1.5 mV over the corners, under 1.3% of the
   load current. The old slew assist on vbcp was removed. The range-change rows read 0.38 mV and
   0.04% worst at tt, ss_cold and ff_hot (runs/range_change_attempts.txt, attempt 2).
+
+Offset of the 2 kHz range at its limit
+--------------------------------------
+
+- Symptom: after the vbcp buffer was added, the sign-off run read an offset sigma of 3.13 mV on
+  the 2 kHz range, against the 3 mV row. The design before read 2.88 mV.
+- Cause: both figures describe the same cell. The buffer adds devices, so each fixed seed now
+  gives its draws to other devices, and the 30 samples are new ones. The old design run again
+  gives 2.88 mV. With the buffer's pair and mirror at four times their area, the samples move by
+  0.1 mV at most (3.14 mV). A 30-sample sigma spreads about 13%, so the 2 kHz offset is near
+  3.0 mV and its margin was never real (runs/offset_draws.txt).
+- Fix: none yet. The row is listed in signoff/pending with its figure.
+
