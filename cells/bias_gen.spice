@@ -278,11 +278,13 @@ xansw anl vbnr_s vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 
 * VBCP LINE BUFFER
 * vbcp carries the gates of every follower load and cascode, about 200 pF, and steps by 0.14 to
-* 0.21 V with the range. A unity-gain OTA on a 4 uA tail copies the diode onto it: 20 mV/us of
+* 0.21 V with the range. A unity-gain OTA on a 3.5 uA tail copies the diode onto it: 17 mV/us of
 * slew and a 1/gm near 20 kohm, against the diode's 2 Mohm on 108 nA.
 xcbt cbs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
-xcbi cbm vbcpd cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
-xcbo vbcp vbcp cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* The pair runs in weak inversion, so its source sits low enough for the tail to keep 79 mV of
+* saturation margin with vbcp at its highest (2 kHz range, ff_hot).
+xcbi cbm vbcpd cbs vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.6 pd=160.6
+xcbo vbcp vbcp cbs vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.6 pd=160.6
 xcbm cbm cbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcbk vbcp cbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcboff vbcp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42

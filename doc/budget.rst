@@ -70,13 +70,12 @@ and half of the noise, so it is sized as one (runs/follower_attempts.txt, attemp
 - Current, 20 kHz range: follower 233 to 269 nA, shunt and mirror 174 to 185 nA, fixed sink 116
   to 124 nA; on the 2 kHz range about 0.4 of those (runs/cell_ac.txt).
 - What it gives (extracted cell): pm_follower 63.8 deg or more at every corner and crossing;
-  noise 140 uV worst on the 20 kHz range (row 150 uV); offset sigma 1.81 and 2.88 mV (row 3 mV);
-  peaking 0.25 dB worst (row 0.3 dB); stopband -55.3 dB worst; power 39.8 uW at tt (row 60 uW).
-  It costs THD: -46.9 dBc at ss_cold against the -50 dBc stretch row (design notes, "THD lost
-  in the follower redesign"), tuning headroom in a supply dip to 1.0 V at two crossings
-  (design notes, "Tuning drained in a supply dip after the follower redesign"), and the
-  range change while running (design notes, "Slow range change after the follower redesign").
-  The sign-off figures are those of runs/signoff_table.md.
+  noise 140 uV worst on the 20 kHz range (row 150 uV); offset sigma 2.07 and 3.13 mV (row 3 mV,
+  runs/offset_draws.txt); peaking 0.21 dB worst (row 0.3 dB); stopband -55.3 dB worst.
+  It costs THD: -46.8 dBc at ss_cold against the -50 dBc stretch row (design notes, "THD lost
+  in the follower redesign"). The tuning headroom in a supply dip to 1.0 V and the range change
+  while running, which it first cost too, are mended by the vbcp buffer and the larger vc2 hold
+  capacitor (design notes). The sign-off figures are those of runs/signoff_table.md.
 
 Bias lines
 ----------
@@ -89,12 +88,12 @@ deck with the lines saved).
 =======  ==================================  ================================  ==================
 line     load                                drive                             settles (us)
 =======  ==================================  ================================  ==================
-vbcp     follower loads and cascodes of ten  unity-gain OTA, 4 uA tail, from   SETTLE_VBCP
-         cells, 24,600 um2 of gate, about    the range-stepped diode (vbcpd)
-         150 to 200 pF
-vbnr     output sinks of ten cells, about    range-stepped nfet diode,         51 to 87
+vbcp     follower loads and cascodes of ten  unity-gain OTA on a 3.5 uA tail,  22 to 41
+         cells, 24,600 um2 of gate, about    from the range-stepped diode
+         150 to 200 pF                       (vbcpd)
+vbnr     output sinks of ten cells, about    range-stepped nfet diode,         46 to 86
          22 to 25 pF                         0.14 uA, and its slew assist
-vbf      follower gates of nine cells,       follower diode of the replica,    38 to 114
+vbf      follower gates of nine cells,       follower diode of the replica,    32 to 93
          about 25 pF                         and its slew assist
 =======  ==================================  ================================  ==================
 

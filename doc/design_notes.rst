@@ -320,11 +320,13 @@ Slow range change after the follower redesign
   at 420 us against 0.846 V at rest. vbnr and vbf settle within about 40 us, so neither is the
   cause (runs/range_change_attempts.txt).
 - Fix: a unity-gain OTA in bias_gen drives vbcp from the diode, which now sits on a node of a
-  few pF (vbcpd). The OTA has a pfet_01v8_lvt input pair on a 4 uA tail from vbp and an nfet
-  mirror. It slews the line at about 20 mV/us and settles it within 23 to 47 us of a range step.
-  A 2 uA tail took up to 61 us. The offset is -3.3 to +1.5 mV over the corners, under 1.3% of the
-  load current. The old slew assist on vbcp was removed. The range-change rows read 0.38 mV and
-  0.04% worst at tt, ss_cold and ff_hot (runs/range_change_attempts.txt, attempt 2).
+  few pF (vbcpd). The OTA has a pfet_01v8_lvt input pair on a 3.5 uA tail from vbp and an nfet
+  mirror. It slews the line at about 17 mV/us and settles it within 22 to 41 us of a range step.
+  A 2 uA tail took up to 61 us. With a pair of w 20 the tail left saturation on the 2 kHz range
+  (-3 mV of margin at ff_hot); at w 80 the pair runs in weak inversion and the tail keeps 79 mV
+  or more. The offset is -3.4 to +1.7 mV over the corners, under 1.3% of the load current. The
+  old slew assist on vbcp was removed. The range-change rows read 0.31 mV and 0.04% worst at tt,
+  ss_cold and ff_hot (runs/range_change_attempts.txt, attempt 3).
 
 Offset of the 2 kHz range at its limit
 --------------------------------------

@@ -226,8 +226,8 @@ the bench, row or characterisation run that covers each case, or says that its p
        810 us to settle, the replica's outputs collapse meanwhile, and the range-change rows
        miss (12.3 mV at tt, 52.1% at ss_cold).
      - high
-     - A unity-gain OTA in bias_gen (4 uA tail, pfet_01v8_lvt pair) drives vbcp from the diode.
-       vbcp settles within 23 to 47 us of a range step at tt, ss_cold and ff_hot, inside the
+     - A unity-gain OTA in bias_gen (3.5 uA tail, pfet_01v8_lvt pair) drives vbcp from the diode.
+       vbcp settles within 22 to 41 us of a range step at tt, ss_cold and ff_hot, inside the
        50 us of the bias-line budget (doc/budget.rst), and both range-change rows are met.
      - project rows range_cm and range_tuning at every corner, both directions;
        runs/range_change_attempts.txt

@@ -81,7 +81,7 @@ Notes on the table:
   Every figure there holds its row. The lowest vc2 - vc1 in the supply dip is 35.5 mV, at
   ff_cold on the 20 kHz range.
 - vbcp, the gate line of the follower loads and cascodes, is driven by a unity-gain buffer in
-  bias_gen, so it settles within 23 to 47 us of a range change (runs/range_change_attempts.txt,
+  bias_gen, so it settles within 22 to 41 us of a range change (runs/range_change_attempts.txt,
   doc/budget.rst).
 - Every open item, with its reason, is in `signoff/pending`.
 
