@@ -36,21 +36,21 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 |---|---|---|---|---|---|
 | gain of a tone at fc/5, from enable | -1 to 1 dB | -0.01 dB | -0.03 dB | -0.21 dB (ss_cold, 20 kHz) | met |
 | gain of a tone at 10 fc, from enable | at most -40 dB | -55.0 dB | -58.9 dB | -55.0 dB (tt, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.69 kHz | 1934 Hz | 15.80 and 24.03 kHz, 1610 and 2252 Hz (ss_cold, ff_hot) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.69 kHz | 1934 Hz | 15.79 and 24.04 kHz, 1610 and 2252 Hz (ss_cold, ff_hot) | met |
 | DC gain | -0.5 to 0.5 dB | -0.002 dB | -0.004 dB | -0.012 dB (ff_hot, 2 kHz) | met |
 | passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.21 dB (ff_hot, 20 kHz) | met |
 | THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.4 dBc | | -46.8 dBc (ss_cold) | met, stretch missed |
 | output noise (.noise) | 150 uV, 300 uV | 128 uV | 79 uV | 140 uV (ff_hot, 20 kHz) | met |
-| power, reference included | at most 60 uW | 39.6 uW | | tt only | met |
-| follower-loop phase margin | at least 50 deg | 72.3 deg | 65.8 deg | 65.2 deg (ff_hot, 2 kHz) | met |
+| power, reference included | at most 60 uW | 39.7 uW | | tt only | met |
+| follower-loop phase margin | at least 50 deg | 72.3 deg | 65.8 deg | 65.3 deg (ff_hot, 2 kHz) | met |
 | tuning-loop phase margin | at least 50 deg | 75.4 deg | 75.1 deg | 74.7 deg (ff_hot, 2 kHz) | met |
-| common-mode loop phase margin | at least 50 deg | 59.8 deg | 62.2 deg | 55.9 deg (ff_hot, 2 kHz) | met |
-| output common mode 200 us after enable | at most 10 mV | 0.44 mV | 4.6 mV | 4.6 mV (tt, 2 kHz) | met |
+| common-mode loop phase margin | at least 50 deg | 59.8 deg | 62.2 deg | 56.0 deg (ff_hot, 2 kHz) | met |
+| output common mode 200 us after enable | at most 10 mV | 0.47 mV | 4.7 mV | 4.7 mV (tt, 2 kHz) | met |
 | input offset, sigma of 30 samples | at most 3 mV | 2.07 mV | 3.13 mV | tt only | open (2 kHz) |
-| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.048 mV, 0.015% | 0.004 mV, 0.008% | 0.38 mV, 0.041% (ff_hot, 20 to 2 kHz) | met |
-| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | | | 0.29 mV (ff_hot, 2 kHz) | met |
-| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.8 mV | 76.7 mV | 46.1 mV (ss_cold, 20 kHz) | met |
-| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 63.1 dB (tt, 2 kHz) | met |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.31 mV, 0.037% | 0.004 mV, 0.004% | 0.31 mV, 0.037% (tt, 20 to 2 kHz) | met |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | 0.02 mV | 0.29 mV | 0.29 mV (tt, 2 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.7 mV | 73.4 mV | 42.8 mV (ss_cold, 20 kHz) | met |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 63.0 dB (tt, 2 kHz) | met |
 | stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -59.8 dB | -55.3 dB (tt, 20 kHz) | met |
 | THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -52.3 dBc | -50.4 dBc | -49.8 dBc (ff_hot, 2 kHz) | met, stretch missed |
 | area of the drawn gm_cell | | 20,175 um2 | | | |
