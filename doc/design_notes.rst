@@ -317,14 +317,15 @@ Slow range change after the follower redesign
   0.913 V to 0.988 V, against a final 1.024 V. Meanwhile the follower loads of the replica
   carried the old range's current, and its outputs routp and routn collapsed to about 10 mV
   from 20 to 150 us. At tt on the 20 kHz range vbcp had not even settled after enable: 0.913 V
-  at 420 us against 0.846 V at rest. vbnr and vbf settle within about 40 us, so neither is the
-  cause (runs/range_change_attempts.txt).
+  at 420 us against 0.846 V at rest. vbnr settles within about 70 us. vbf took 290 to 470 us, but it
+  follows vc2 and settles within about 100 us once vbcp does, so neither is the cause
+  (runs/range_change_attempts.txt).
 - Fix: a unity-gain OTA in bias_gen drives vbcp from the diode, which now sits on a node of a
   few pF (vbcpd). The OTA has a pfet_01v8_lvt input pair on a 3.5 uA tail from vbp and an nfet
   mirror. It slews the line at about 17 mV/us and settles it within 22 to 41 us of a range step.
   A 2 uA tail took up to 61 us. With a pair of w 20 the tail left saturation on the 2 kHz range
   (-3 mV of margin at ff_hot); at w 80 the pair runs in weak inversion and the tail keeps 79 mV
-  or more. The offset is -3.4 to +1.7 mV over the corners, under 1.3% of the load current. The
+  or more. The offset is -3.4 to +1.7 mV over the corners, under 2% of the load current. The
   old slew assist on vbcp was removed. The range-change rows read 0.31 mV and 0.04% worst at tt,
   ss_cold and ff_hot (runs/range_change_attempts.txt, attempt 3).
 

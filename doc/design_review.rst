@@ -250,14 +250,15 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The vbcp buffer of R15 replaces the assist, and vbcp now settles within 53 to 93 us of
        enable. 200 us after enable vc2 - vc1 is within 0.2% of its final value on the 20 kHz
        range at tt and ss_cold, 1.7% at tt on the 2 kHz range, and 7.9% at ss_cold on the
-       2 kHz range, where the tuning loop itself is still recovering. The row on vc2 - vc1
-       after enable is not built yet.
+       2 kHz range, where the tuning loop itself is still recovering. These figures are from
+       the buffer's attempt 2 and were not run again with the widened pair. The row on
+       vc2 - vc1 after enable is not built yet.
      - row cm_settle; runs/range_change_attempts.txt
    * - R19
      - Once vbcp is fast, vbnr (about 22 to 25 pF on 0.14 uA) is the next slow line at a range
        change.
      - medium
-     - Simulated: vbnr settles within 51 to 87 us of a range step, over the 50 us budget, while
+     - Simulated: vbnr settles within 46 to 86 us of a range step, over the 50 us budget, while
        both range-change rows are met. It is not buffered yet.
      - project rows range_cm and range_tuning; runs/range_change_attempts.txt
    * - R20
