@@ -58,7 +58,8 @@ xbprs5 bprd5 rsel vbpr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.1
 xbproff vbpr en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * RANGE-SCALED NMOS REFERENCE
-* Same scheme: fixed current, two diode columns on the 20 kHz range and five on the 2 kHz range.
+* Same scheme: fixed current, two diode columns on the 20 kHz range and seven on the 2 kHz range,
+* so the fixed sinks stay near 0.55 of the cells' lower 2 kHz shunt current.
 xbnrp vbnr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=20 as=1.04 ad=1.04 ps=7.78 pd=7.78
 xbnra1 vbnr vbnr bnra1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbnra2 bnra1 vbnr bnra2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -83,6 +84,16 @@ xbnre1 bnre vbnr bnre1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2
 xbnre2 bnre1 vbnr bnre2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbnre3 bnre2 vbnr bnre3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbnre4 bnre3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrfs vbnr rselb bnrf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrf1 bnrf vbnr bnrf1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrf2 bnrf1 vbnr bnrf2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrf3 bnrf2 vbnr bnrf3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrf4 bnrf3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrgs vbnr rselb bnrg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrg1 bnrg vbnr bnrg1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrg2 bnrg1 vbnr bnrg2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrg3 bnrg2 vbnr bnrg3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbnrg4 bnrg3 vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbnroff vbnr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * TUNING CURRENT BIAS

@@ -147,9 +147,8 @@ xv1r vc1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={20*xhigh_tc}
 * VBF REPLICA
 * Follower diode on one quad drain node of a cell, fed with the follower load current and the
 * shunt current, so every cell's dp and dn sit where the quad takes both to vc1. The replica
-* keeps both quad sections and the 20 kHz currents on either range: on 2 kHz the cells carry 0.4
-* of those currents on section a alone, which leaves dp within 2% of the same place. Only the
-* diode widens from two sections to five, so vbf slews as fast on both ranges.
+* keeps both quad sections and the 20 kHz follower current on either range. The diode widens
+* from two sections to five with the cells' follower current, so vbf slews as fast on both ranges.
 * The cells' follower loads take their gate from vbcp, which steps with range. The replica's load
 * takes a local copy of the 20 kHz vbcp instead, built of bias_gen's own sink and diode units, and is
 * the same stack as a cell's, so the two currents track over corners.
@@ -181,8 +180,17 @@ xfd4 fd4 vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=2
 xfd5s vbf rselb fd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfd5 fd5 vbf fx vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.6 pd=20.6
 * The shunt copy is short by the current of the slew-assist detector, which also lands on fx.
-xfs1 fx vbp fs1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=17 as=2.76 ad=2.76 ps=19.6 pd=19.6
-xfs2 fs1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=17 as=2.76 ad=2.76 ps=19.6 pd=19.6
+* Its fourth unit is off on the 2 kHz range, so dp sits nearer the quad's balance point there and
+* the cells' shunts carry 0.36 instead of 0.46 of their 20 kHz current, which cuts their offset.
+xfs1a fx vbp fs1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs1b fs1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs2a fx vbp fs2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs2b fs2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs3a fx vbp fs3 vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs3b fs3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs4a fs4s vbp fs4 vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs4b fs4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=17 as=0.59 ad=0.59 ps=4.66 pd=4.66
+xfs4s fx rsel fs4s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfoff vbf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfqa1 vc2 vcm fqa1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 as=0.16 ad=0.16 ps=1.68 pd=1.68
 xfqa2 fqa1 vcm fx vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 as=0.16 ad=0.16 ps=1.68 pd=1.68

@@ -68,7 +68,8 @@ and half of the noise, so it is sized as one (runs/follower_attempts.txt, attemp
 - Area: shunt and mirror are pfet_01v8 w 3.4 l 17 twice (116 um2 a stack), the follower
   nfet_01v8 w 20 l 12, its load eight pfet_01v8_lvt w 7.6 l 20 in series on vbcp.
 - Current, 20 kHz range: follower 233 to 269 nA, shunt and mirror 174 to 185 nA, fixed sink 116
-  to 124 nA; on the 2 kHz range about 0.4 of those (runs/cell_ac.txt).
+  to 124 nA (runs/cell_ac.txt). On the 2 kHz range the follower carries 0.38 of its 20 kHz
+  current, the shunt and mirror 0.36 and the fixed sink 0.29 (tt, runs/offset_attempts.txt).
 - What it gives (extracted cell): pm_follower 63.8 deg or more at every corner and crossing;
   noise 140 uV worst on the 20 kHz range (row 150 uV); offset sigma 2.07 and 3.13 mV (row 3 mV,
   runs/offset_draws.txt); peaking 0.21 dB worst (row 0.3 dB); stopband -55.3 dB worst.

@@ -339,5 +339,22 @@ Offset of the 2 kHz range at its limit
   gives 2.88 mV. With the buffer's pair and mirror at four times their area, the samples move by
   0.1 mV at most (3.14 mV). A 30-sample sigma spreads about 13%, so the 2 kHz offset is near
   3.0 mV and its margin was never real (runs/offset_draws.txt).
-- Fix: none yet. The row is listed in signoff/pending with its figure.
+- Fix: on the 2 kHz range the replica of tune_amp now feeds fx with three of its four shunt-copy
+  units, so every cell's dp sits nearer the quad's balance point and its shunt and mirror carry
+  66 instead of 82 nA at tt. vbnr steps to seven diode columns, so the fixed sinks follow. The
+  offset reads 2.76 mV on the 2 kHz range, and the device-by-device estimate is about 2.87 mV
+  (runs/offset_attempts.txt, attempt 2). It costs linearity on that range: cell_thd reads -42.2
+  dBc at ss_cold against -51.5, inside the -40 dBc row.
+
+Larger shunt and mirror broke the 20 kHz peaking
+------------------------------------------------
+
+- Symptom: with the shunt and mirror pfets at w 4 l 20 (160 instead of 116 um2 a stack, the same
+  W/L), the 20 kHz range peaked by 1.01 dB at ff_hot and 0.31 dB at tt, and its cutoff reached
+  26.3 kHz.
+- Cause: their gates on fp rose from 1.32 to 1.83 pF, so the follower-loop pole fell from 185 to
+  124 kHz and the lag of G at the cutoff rose to 6.5 deg at ff_hot. The lead capacitors, sized for
+  the old pole, no longer cancel it. Larger lead capacitors trade the ff_hot peaking against the
+  ss_cold cutoff (runs/offset_attempts.txt, attempt 1).
+- Fix: not kept. The shunt and mirror stay at 116 um2 a stack.
 
