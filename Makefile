@@ -7,9 +7,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 all: build
 
-# Python packages that the tests, the demo and the layout script import
+# Python packages that the tests, the model, the demo and the layout script import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest matplotlib klayout
 
 build: layout
 	signoff validate $(CONFIG)
