@@ -16,13 +16,17 @@ SETTLING_TIME_CONSTANTS = 25
 # NODAL EQUATIONS
 
 def transconductance(cell, frequency_hz):
-    """G(s) = G (1 + s/wz) / (1 + s/wp) of one cell's parameters."""
+    """G(s) = G (1 + s/wz) / (1 + s/wp), or G (1 + s/wz) / (1 + s/(Q wp) + (s/wp)^2) with pole_q."""
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     value = cell.transconductance_s * np.ones_like(s)
     if cell.zero_hz is not None:
         value = value * (1 + s / (2 * np.pi * cell.zero_hz))
     if cell.pole_hz is not None:
-        value = value / (1 + s / (2 * np.pi * cell.pole_hz))
+        ratio = s / (2 * np.pi * cell.pole_hz)
+        if cell.pole_q is None:
+            value = value / (1 + ratio)
+        else:
+            value = value / (1 + ratio / cell.pole_q + ratio ** 2)
     return value
 
 

@@ -43,8 +43,9 @@ LADDER = Topology(3, (
 
 # VALUE CHECKS
 
-OPTIONAL = {"pole_hz", "zero_hz"}
-POSITIVE = {"capacitances_f", "transconductance_s", "pole_hz", "zero_hz"}
+OPTIONAL = {"pole_hz", "zero_hz", "pole_q"}
+POSITIVE = {"capacitances_f", "transconductance_s", "pole_hz", "pole_q"}
+NONZERO = {"zero_hz"}  # a negative zero lies in the right half plane
 NON_NEGATIVE = {"output_conductance_s", "noise_white_v2_per_hz", "flicker_corner_hz"}
 
 
@@ -58,6 +59,8 @@ def check_value(key, value):
         raise ValueError(f"{key} must be finite, got {value!r}")
     if name in POSITIVE and value <= 0:
         raise ValueError(f"{key} must be positive, got {value!r}")
+    if name in NONZERO and value == 0:
+        raise ValueError(f"{key} must not be zero")
     if name in NON_NEGATIVE and value < 0:
         raise ValueError(f"{key} must not be negative, got {value!r}")
 
@@ -69,7 +72,8 @@ class CellParameters:
     transconductance_s: float  # G
     output_conductance_s: float  # loads the node driven
     pole_hz: float | None  # follower-loop pole, None for none
-    zero_hz: float | None  # phase-lead zero, None for none
+    zero_hz: float | None  # phase-lead zero, None for none, negative in the right half plane
+    pole_q: float | None  # quality factor of a follower-loop pole pair, None for one real pole
     cubic_per_v2: float  # a3 in i = G v (1 - a3 v^2)
     offset_sigma_v: float  # input-referred
     noise_white_v2_per_hz: float  # input-referred

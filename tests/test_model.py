@@ -23,7 +23,7 @@ SECTION = Topology(1, (Cell("xin", INPUT, 1, +1), Cell("xt", 1, 1, -1)))
 
 def ideal(transconductance_s=G, **changes):
     values = dict(transconductance_s=transconductance_s, output_conductance_s=0.0, pole_hz=None,
-                  zero_hz=None, cubic_per_v2=0.0, offset_sigma_v=0.0, noise_white_v2_per_hz=0.0,
+                  zero_hz=None, pole_q=None, cubic_per_v2=0.0, offset_sigma_v=0.0, noise_white_v2_per_hz=0.0,
                   flicker_corner_hz=0.0)
     values.update(changes)
     return CellParameters(**values)
@@ -81,6 +81,11 @@ def test_follower_pole_and_lead_zero():
     assert transconductance(lead, 1e5) == pytest.approx(G * (1 + 1j), rel=1e-12)
     cancelled = ideal(pole_hz=1e5, zero_hz=1e5)
     assert transconductance(cancelled, 3e5) == pytest.approx(G, rel=1e-12)
+    pair = ideal(pole_hz=1e5, pole_q=1.3)
+    assert transconductance(pair, 1e5) == pytest.approx(-1j * 1.3 * G, rel=1e-12)
+    assert abs(transconductance(pair, 1e7)) == pytest.approx(G * 1e-4, rel=1e-3)
+    right_half = ideal(zero_hz=-1e5)
+    assert transconductance(right_half, 1e5) == pytest.approx(G * (1 - 1j), rel=1e-12)
 
 
 # GAIN AND CUTOFF
