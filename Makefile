@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps build test unit signoff demo characterise xi cell-ac margins switch offset-sweep node-tally layout layout-png clean
+.PHONY: all deps build test unit signoff demo characterise xi cell-ac margins switch offset-sweep node-tally layout layout-png model-parameters clean
 
 all: build
 
@@ -36,6 +36,10 @@ layout: deps
 layout-png: layout
 	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
 		-r layout/snapshot.py
+
+# Model parameters at the three corners of the specification, for the long sweeps
+model-parameters: deps layout
+	$(SIM) model --corner tt,ss_cold,ff_hot --at rsel=0,1 -j 3 --out build/model
 
 characterise: xi cell-ac margins switch offset-sweep node-tally
 

@@ -11,7 +11,7 @@ import numpy
 from scipy import optimize
 
 from .nodal import cutoff_hz, dc_gain_db, output_noise_uv, thd_dbc
-from .parameters import LADDER, CellParameters, FilterParameters
+from .parameters import LADDER, CellParameters, FilterParameters, save_parameters
 
 KT = 1.380649e-23
 
@@ -303,6 +303,10 @@ def main():
     run_ngspice(deck, directory, "model_cell")
     parameters, cell_figures = extract(directory, fc, wires, outputs, inputs)
     model_cutoff = cutoff_hz(parameters)
+    # kept for the long sweeps, which run the model at this corner without these simulations
+    save_parameters(parameters, directory / "model_parameters.txt",
+                    f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')} rsel={rsel:g}, "
+                    f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {os.environ.get('SIGNOFF_VDD', '?')} V")
 
     # the transistor-level ac bench, run here in its own folder
     ac_text = (root / "benches" / "ac.sp").read_text()

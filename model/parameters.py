@@ -170,3 +170,17 @@ def load_parameters(path, topology=LADDER):
         overrides.setdefault(instance, {})[name] = parse_value(path, line, key, text)
 
     return FilterParameters(topology, capacitances, CellParameters(**shared), overrides)
+
+
+def format_value(value):
+    return "none" if value is None else f"{value:.6g}"
+
+
+def save_parameters(parameters, path, comment=""):
+    """Write the file that load_parameters reads, with an optional comment line at the top."""
+    lines = [f"# {line}" for line in comment.splitlines()]
+    lines.append("capacitances_f = " + " ".join(f"{value:.6g}" for value in parameters.capacitances_f))
+    lines += [f"{name} = {format_value(getattr(parameters.shared, name))}" for name in CELL_FIELDS]
+    for instance, changes in sorted(parameters.overrides.items()):
+        lines += [f"{instance}.{name} = {format_value(value)}" for name, value in sorted(changes.items())]
+    Path(path).write_text("\n".join(lines) + "\n")

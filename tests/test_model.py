@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import (INPUT, LADDER, Cell, CellParameters, FilterParameters, Topology,  # noqa: E402
                    cutoff_hz, dc_gain_db, gain_db, load_parameters, offset_sigma_mv, output_noise_uv,
-                   response, thd_dbc, transconductance)
+                   response, save_parameters, thd_dbc, transconductance)
 
 BOLTZMANN = 1.380649e-23
 TEMPERATURE = 300.0
@@ -281,3 +281,14 @@ def test_parameters_reject_bad_values():
         ladder((C, 2 * C))
     with pytest.raises(ValueError, match="xg99"):
         ladder(overrides={"xg99": {"cubic_per_v2": 1.0}})
+
+
+def test_saved_parameters_read_back_the_same(tmp_path):
+    parameters = load_parameters(CASE)
+    path = tmp_path / "saved.txt"
+    save_parameters(parameters, path, "written by the test")
+    again = load_parameters(path)
+    assert again.capacitances_f == pytest.approx(parameters.capacitances_f, rel=1e-5)
+    assert again.cell("xt3").pole_hz is None
+    assert again.cell("xin1").cubic_per_v2 == pytest.approx(0.5)
+    assert cutoff_hz(again) == pytest.approx(cutoff_hz(parameters), rel=1e-5)
