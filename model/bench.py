@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from .nodal import cutoff_hz, dc_gain_db, output_noise_uv, thd_dbc
+from .nodal import cutoff_hz, dc_gain_db, offset_sigma_mv, output_noise_uv, thd_dbc
 from .parameters import LADDER, CellParameters, FilterParameters, save_parameters
 
 KT = 1.380649e-23
@@ -20,6 +20,8 @@ KT = 1.380649e-23
 NODE_NETS = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
 NODE_CAPS = {1: "xc1", 2: "xc2", 3: "xc3"}
 NEXT_STAGE_F = 1e-12  # cloadp and cloadn of benches/fixture.spice, on the output node
+OFFSET_CELLS = 30  # mismatch samples of the cell, as the offset row's count
+OFFSET_SEED = 11
 
 
 class BenchError(Exception):
@@ -146,6 +148,31 @@ wrdata {dir}/model_noise.txt inoise_spectrum
 """
 
 
+OFFSET_DECK = """* gm_cell input-referred offset, mismatch samples in the filter's own bias, for the model
+.include {header}
+.include {netlist}
+{fixture}
+vsupply vdd 0 {{vdd}}
+ven en_drive 0 {{vdd}}
+vin vdiff 0 dc 0
+ecmi cin 0 vcm 0 1
+
+* CELLS UNDER TEST
+* Every copy draws its own mismatch. Inputs and outputs sit at vcm, and each output current is
+* read through its holding source.
+{cells}
+
+.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+
+.control
+set num_threads=1
+op
+wrdata {dir}/model_offset.txt {currents}
+.endc
+.end
+"""
+
+
 def run_ngspice(deck, directory, name):
     path = directory / f"{name}.sp"
     path.write_text(deck)
@@ -251,6 +278,27 @@ def noise_density(data, fc):
     return white, max(flicker, 0.0) / white
 
 
+def offset_sigma(data, transconductance):
+    """Input-referred offset sigma of one cell from the standing differential output currents."""
+    currents = data[0, 1::2]
+    if currents.size != 2 * OFFSET_CELLS:
+        raise BenchError(f"model_offset.txt holds {currents.size} currents, expected {2 * OFFSET_CELLS}")
+    offsets = (currents[1::2] - currents[0::2]) / transconductance
+    return float(numpy.std(offsets, ddof=1))
+
+
+def mismatch_header(header, directory):
+    """A copy of the run's header with mismatch on and the bench's own seed."""
+    text = Path(header).read_text()
+    if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", text, re.M) or not re.search(r"^\.option seed=", text, re.M):
+        raise BenchError(f"{header} sets no MC_MM_SWITCH=0 or seed, so mismatch cannot be switched on")
+    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text = re.sub(r"^\.option seed=.*$", f".option seed={OFFSET_SEED}", text, flags=re.M)
+    path = directory / "mismatch_header.spice"
+    path.write_text(text)
+    return path
+
+
 def extract(directory, fc, wires, outputs, inputs):
     """Model parameters from the written results of the cell deck."""
     g_dc, cubic = transconductance_and_cubic(read_columns(directory / "model_dc.txt", 4))
@@ -259,6 +307,7 @@ def extract(directory, fc, wires, outputs, inputs):
     g_out, c_out = output_admittance(read_columns(directory / "model_out.txt", 3), fc)
     c_nodes = node_capacitances(read_columns(directory / "model_caps.txt", 9), fc)
     white, corner = noise_density(read_columns(directory / "model_noise.txt", 2), fc)
+    offset = offset_sigma(read_columns(directory / "model_offset.txt", 4 * OFFSET_CELLS), g_dc)
 
     capacitances = []
     for node in (1, 2, 3):
@@ -268,11 +317,12 @@ def extract(directory, fc, wires, outputs, inputs):
         capacitances.append(total)
 
     cell = CellParameters(transconductance_s=g_ac, output_conductance_s=max(g_out, 0.0),
-                          pole_hz=pole, zero_hz=zero, pole_q=quality, cubic_per_v2=cubic, offset_sigma_v=0.0,
+                          pole_hz=pole, zero_hz=zero, pole_q=quality, cubic_per_v2=cubic, offset_sigma_v=offset,
                           noise_white_v2_per_hz=white, flicker_corner_hz=corner)
     figures = {
         "cell_g_us": 1e6 * g_ac, "cell_g_dc_us": 1e6 * g_dc, "cell_gout_ns": 1e9 * g_out,
         "cell_pole_khz": 1e-3 * pole, "cell_pole_q": quality, "cell_zero_khz": 1e-3 * zero, "cell_cubic_per_v2": cubic,
+        "cell_offset_mv": 1e3 * offset,
         "cell_cin_ff": 1e15 * c_in, "cell_cout_ff": 1e15 * c_out,
         "cell_noise_nv": 1e9 * math.sqrt(white), "cell_flicker_corner_hz": corner,
         "node1_pf": 1e12 * capacitances[0], "node2_pf": 1e12 * capacitances[1],
@@ -301,6 +351,15 @@ def main():
     deck = CELL_DECK.format(header=header, netlist=netlist, fixture=fixture(root), fc=fc,
                             dir=directory, node_caps=cap_lines, cap_currents=cap_currents)
     run_ngspice(deck, directory, "model_cell")
+
+    cells = "\n".join(f"vholdp{index} cin outp{index} dc 0\nvholdn{index} cin outn{index} dc 0\n"
+                      f"xcell{index} vdd 0 cin cin outp{index} outn{index} xdut.vc1 xdut.vc2 xdut.cmc1 "
+                      f"xdut.vbnr xdut.vbpr xdut.vbf xdut.vbcn xdut.vbcp rsel_pin xdut.rselb gm_cell"
+                      for index in range(OFFSET_CELLS))
+    currents = " ".join(f"i(vholdp{index}) i(vholdn{index})" for index in range(OFFSET_CELLS))
+    deck = OFFSET_DECK.format(header=mismatch_header(header, directory), netlist=netlist,
+                              fixture=fixture(root), dir=directory, cells=cells, currents=currents)
+    run_ngspice(deck, directory, "model_offset")
     parameters, cell_figures = extract(directory, fc, wires, outputs, inputs)
     model_cutoff = cutoff_hz(parameters)
     # kept for the long sweeps, which run the model at this corner without these simulations
@@ -329,6 +388,7 @@ def main():
         "ac_cutoff_hz": ac_cutoff,
         "model_noise_uv": output_noise_uv(parameters, 10.0, 10 * fc),
         "model_thd_dbc": thd_dbc(parameters, 0.3, 4e3 if rsel else 400.0),
+        "model_offset_mv": offset_sigma_mv(parameters),
         "cutoff_error_pct": 100 * abs(model_cutoff - ac_cutoff) / ac_cutoff,
     }
     for name, value in figures.items():

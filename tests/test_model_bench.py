@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.bench import (BenchError, noise_density, pole_and_zero, read_columns, read_top, spice_number,
-                         transconductance_and_cubic)
+from model.bench import (OFFSET_CELLS, BenchError, mismatch_header, noise_density, offset_sigma, pole_and_zero,
+                         read_columns, read_top, spice_number, transconductance_and_cubic)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -89,3 +89,37 @@ def test_missing_and_garbled_results_fail(tmp_path):
     garbled.write_text("1 2.3.4\n")
     with pytest.raises(BenchError):
         read_columns(garbled, 2)
+
+
+# OFFSET
+
+def offset_row(offsets, transconductance, standing=3e-9):
+    """One op row as wrdata writes it: a scale column before each current."""
+    row = []
+    for offset in offsets:
+        row += [0.0, standing, 0.0, standing + transconductance * offset]
+    return np.array([row])
+
+
+def test_offset_sigma_of_the_samples():
+    rng = np.random.default_rng(5)
+    offsets = rng.normal(0, 2e-3, OFFSET_CELLS)
+    sigma = offset_sigma(offset_row(offsets, 1.5e-6), 1.5e-6)
+    assert sigma == pytest.approx(np.std(offsets, ddof=1), rel=1e-9)
+    assert offset_sigma(offset_row(offsets, 3e-6), 1.5e-6) == pytest.approx(2 * sigma, rel=1e-9)
+
+
+def test_offset_sigma_refuses_a_short_row():
+    with pytest.raises(BenchError):
+        offset_sigma(offset_row(np.zeros(OFFSET_CELLS - 1), 1e-6), 1e-6)
+
+
+def test_mismatch_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = mismatch_header(header, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=1 " not in text
+    header.write_text("* tt\n.option seed=1\n")
+    with pytest.raises(BenchError):
+        mismatch_header(header, tmp_path)
