@@ -63,3 +63,21 @@ node-tally:
 
 clean:
 	rm -rf build spec
+
+# SWEEPS
+# Model curves read the parameters that `make model-parameters` leaves in MODEL_DIR. The model bench
+# runs about 10 minutes a point, so the temperature sweep runs it at MODEL_TEMPERATURES only.
+MODEL_DIR ?= build/model
+MODEL_TEMPERATURES ?= -40,35,85
+
+.PHONY: response-corners
+response-corners: deps layout
+	$(PYTHON) -m tools.response_corners --model-dir $(MODEL_DIR)
+
+.PHONY: noise-density
+noise-density: deps layout
+	$(PYTHON) -m tools.noise_density --model-dir $(MODEL_DIR)
+
+.PHONY: cutoff-temperature
+cutoff-temperature: deps layout
+	$(PYTHON) -m tools.cutoff_temperature --model-temperatures=$(MODEL_TEMPERATURES)
