@@ -63,7 +63,7 @@ def main():
         sys.exit(f"cutoff_temperature: {error}")
 
     record = Record(arguments.record, f"Cutoff against temperature, tt, 1.8 V, {arguments.config}",
-                    "make cutoff-temperature")
+                    f"make cutoff-temperature MODEL_TEMPERATURES={arguments.model_temperatures}")
     out = Path(arguments.out)
 
     # TRANSISTOR AC BENCH
@@ -151,16 +151,16 @@ def main():
         else:
             drift_rows.append([range_label(rsel), f"{MODEL}, restored", "failed", "failed"])
         if len(series) == 2:
-            estimates.append(f"{range_label(rsel)}: {series['restored'][0]:+.2f}% from -40 to 85 C with the "
-                             f"coefficient restored, {series['xhigh_tc = 1'][0]:+.2f}% as plain ngspice gives it, "
-                             f"so ngspice alone would hide {series['restored'][0] - series['xhigh_tc = 1'][0]:+.2f} "
-                             f"points of drift.")
+            restored, held = series["restored"], series["xhigh_tc = 1"]
+            estimates.append(f"{range_label(rsel)}: estimated silicon drift {restored[0]:+.2f}% from -40 to 85 C "
+                             f"({restored[1]:+.0f} ppm/K). ngspice without xhigh_tc gives {held[0]:+.2f}% "
+                             f"({held[1]:+.0f} ppm/K), off by {held[0] - restored[0]:+.2f} points.")
     record.table(["range", "source", "span (%)", "slope (ppm/K)"], drift_rows)
     record.add("## Silicon estimate",
-               "An estimate, not a measurement: the transistor ac bench with xhigh_tc from the kit's model-card",
-               "coefficient (tc1 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2 at rs = 2000) against the same bench with",
-               "xhigh_tc held at 1, which is what ngspice simulates without the parameter. The coefficient",
-               "enters only as the resistor length, and the kit's coefficient is taken as silicon's.", "",
+               "An estimate, not a measurement. The restored series carries the kit's model-card coefficient",
+               "of res_xhigh_po (tc1 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2 at rs = 2000) as the resistor's length,",
+               "and is taken as what silicon would do. The series with xhigh_tc held at 1 is what ngspice",
+               "gives without the parameter, and the difference is the drift that ngspice alone misstates.", "",
                *(estimates or ["not made: a transistor series has failed points"]))
 
     # PLOT
@@ -177,7 +177,7 @@ def plot(png, ac, model, model_temps, source):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
-    for axis, rsel in zip(axes, RANGES):
+    for axis, rsel in zip(axes, (1, 0)):
         for suffix, style, label in (("", "o-", f"{TRANSISTOR}, restored"),
                                      (HELD, "s--", f"{TRANSISTOR}, xhigh_tc = 1")):
             points = [(temp, ac[corner_name(temp) + suffix, rsel]) for temp in TEMPERATURES
