@@ -41,15 +41,6 @@ layout-png: layout
 model-parameters: deps layout
 	$(SIM) model --corner tt,ss_cold,ff_hot --at rsel=0,1 -j 3 --out build/model
 
-# THD against output amplitude and tone frequency: the model on the parameters of make
-# model-parameters, beside a few thd bench runs (runs/thd_sweeps.txt, doc/thd_*.png)
-MODEL_DIR ?= build/model
-THD_JOBS ?= 2
-
-.PHONY: thd-sweeps
-thd-sweeps: deps layout
-	$(PYTHON) tools/thd_sweeps.py --model-dir $(MODEL_DIR) -j $(THD_JOBS)
-
 characterise: xi cell-ac margins switch offset-sweep node-tally
 
 xi:
@@ -90,3 +81,10 @@ noise-density: deps layout
 .PHONY: cutoff-temperature
 cutoff-temperature: deps layout
 	$(PYTHON) -m tools.cutoff_temperature --model-temperatures=$(MODEL_TEMPERATURES)
+
+# THD against output amplitude and tone frequency (runs/thd_sweeps.txt, doc/thd_*.png)
+THD_JOBS ?= 2
+
+.PHONY: thd-sweeps
+thd-sweeps: deps layout
+	$(PYTHON) tools/thd_sweeps.py --model-dir $(MODEL_DIR) -j $(THD_JOBS)
