@@ -37,9 +37,14 @@ layout-png: layout
 	klayout -zz -rd gds=build/gds/gm_cell.gds -rd png=doc/gm_cell_layout.png -rd size=900 \
 		-r layout/snapshot.py
 
-# Model parameters at the three corners of the specification, for the long sweeps
+# Model parameters at the three corners of the specification, for the long sweeps; the model
+# bench's printed figures go to runs/model_parameters.txt with the command, the date and its exit
 model-parameters: deps layout
-	$(SIM) model --corner tt,ss_cold,ff_hot --at rsel=0,1 -j 3 --out build/model
+	{ echo "# make model-parameters, $$(date -u '+%Y-%m-%d %H:%M') UTC"; \
+	  echo "# $(SIM) model --corner tt,ss_cold,ff_hot --at rsel=0,1 -j 3 --out build/model"; } > runs/model_parameters.txt
+	$(SIM) model --corner tt,ss_cold,ff_hot --at rsel=0,1 -j 3 --out build/model > build/model.log 2>&1; \
+	  code=$$?; cat build/model.log >> runs/model_parameters.txt; echo "# exit $$code" >> runs/model_parameters.txt; \
+	  cat build/model.log; exit $$code
 
 characterise: xi cell-ac margins switch offset-sweep node-tally
 
