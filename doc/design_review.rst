@@ -138,7 +138,10 @@ the bench, row or characterisation run that covers each case, or says that its p
        output sinks have four times the area at the same W/L. One cell went from 3.5 and
        4.8 mV to 1.9 and 2.8 mV; the filter reads 1.84 and 2.88 mV with the extracted cell
        (runs/follower_attempts.txt). The standing shunt current was not raised, since that
-       would raise the offset (THD attempt 3 there).
+       would raise the offset (THD attempt 3 there). A later sample draw read 3.13 mV on the
+       2 kHz range, so that range's shunt current was lowered from 82 to 66 nA: 2.76 mV with
+       the extracted cell (runs/offset_attempts.txt, attempt 2), at the cost of 6 to 9 dB of the
+       one-cell THD on that range.
      - row offset on both ranges; ``make offset-sweep`` (runs/offset_sweep.txt)
    * - R6
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
