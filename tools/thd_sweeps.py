@@ -32,7 +32,7 @@ SCALE = {1: 1.0, 0: 0.1}
 
 MODEL_AMPLITUDES_VPP = tuple(round(0.05 * step, 2) for step in range(1, 13))
 MODEL_FREQUENCIES_HZ = (1e3, 1.25e3, 1.6e3, 2e3, 2.5e3, 3.15e3, 4e3, 5e3, 6.3e3, 8e3, 10e3)
-TRANSISTOR_AMPLITUDES_VPP = (0.1, 0.3, 0.6)
+TRANSISTOR_AMPLITUDES_VPP = (0.1, 0.3, 0.4, 0.5, 0.6)
 TRANSISTOR_FREQUENCIES_HZ = (1e3, 10e3)
 
 # The bench's own 0.5 ms of settling is some 25 time constants of the slowest pole on the 20 kHz
