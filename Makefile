@@ -24,10 +24,10 @@ signoff:
 
 test: build unit signoff
 
-# signoff sim exits non-zero whenever a row misses at the point it runs (the 2 kHz cutoff row is
-# judged on the 20 kHz run too), so the plot step checks that both responses were written.
+# Each row of the ac bench runs at its own range, so the demo judges each range by its own rows
+# and stops on a miss or a failed run.
 demo: deps layout
-	-$(SIM) ac --corner tt --at rsel=0,1 --out build/demo
+	$(SIM) ac --corner tt --out build/demo
 	$(PYTHON) tools/plot_response.py build/demo doc/frequency_response.png
 
 layout: deps

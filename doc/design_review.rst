@@ -244,8 +244,10 @@ the bench, row or characterisation run that covers each case, or says that its p
      - ``make demo`` judges each range's run against the other range's cutoff row and prints two
        missed rows, and its plot says schematic though gm_cell is extracted.
      - low
-     - Not built yet.
-     - ``.ci/run`` runs the demo
+     - The demo runs the ac bench with no range given, so each row runs at its own range and
+       judges only that range's run; make stops on a missed row or a failed run. The plot's
+       title reads from the run's netlist whether gm_cell was extracted.
+     - ``.ci/run`` runs ``make demo`` under ``set -e``, so a failed demo fails CI
    * - R18
      - After enable, vbcp's slew assist let go at about 39% of the line's current, and vc2 - vc1
        still moved by 6% between 200 and 300 us.

@@ -6,6 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools.sweeps import SweepError, gm_cell_is_extracted  # noqa: E402
+
 
 def read_response(path):
     rows = []
@@ -32,6 +36,14 @@ def main():
     if len(files) != 2 or ranges != {True, False}:
         sys.exit(f"expected one ac response per range under {arguments.run}, found {len(files)}")
 
+    try:
+        kinds = {gm_cell_is_extracted(file.parent / "cells.spice") for file in files}
+    except SweepError as error:
+        sys.exit(f"plot_response: {error}")
+    if len(kinds) != 1:
+        sys.exit(f"plot_response: gm_cell is extracted in one range's run and not in the other's ({arguments.run})")
+    source = "gm_cell extracted" if kinds == {True} else "gm_cell schematic"
+
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -47,7 +59,7 @@ def main():
     axis.set_ylabel("differential gain (dB)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower left")
-    axis.set_title("darter_quad response, schematic, tt")
+    axis.set_title(f"darter_quad response at tt: {source}, other blocks schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.png)
 
