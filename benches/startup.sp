@@ -1,4 +1,4 @@
-* darter_quad start-up from discharged nodes, output common mode after enable
+* darter_quad start-up from discharged nodes, output common mode and vc2 - vc1 after enable
 .param rsel=1
 .param ton=20u tcheck={ton + 200u} tfinal={ton + 600u + 1.4m*(1 - rsel)}
 .include fixture.spice
@@ -33,9 +33,11 @@ meas tran node1_final find v(cm1) at=$&tfinal
 meas tran node2_final find v(cm2) at=$&tfinal
 let after = ton + 1u
 meas tran tune_lowest min v(tune) from=$&after to=$&tfinal
+meas tran tune_at_check find v(tune) at=$&tcheck
 meas tran tune_final find v(tune) at=$&tfinal
 let cm_settle_mv = 1e3*abs(cm_at_check - cm_final)
 let tune_min_mv = 1e3*tune_lowest
-print cm_settle_mv tune_min_mv
+let tune_settle_pct = 100*abs(tune_at_check - tune_final)/tune_final
+print cm_settle_mv tune_min_mv tune_settle_pct
 .endc
 .end
