@@ -16,7 +16,8 @@ for corner in ${corners//,/ }; do
         echo "\$ $command" >> "$record"
         $command > "$out.log" 2>&1 || { cat "$out.log"; exit 1; }
         grep -v '^Not a sign-off' "$out.log" >> "$record"
-        grep -h '^margin_mv' "$out"/spec/*/*/run.log >> "$record" 2>/dev/null || true
+        # The margins bench is a command, so its own lines land in command.log.
+        grep -hE '^(margin_mv|worst_margin_at|not judged)' "$out"/spec/*/*/command.log >> "$record" 2>/dev/null || true
     done
 done
 cat "$record"

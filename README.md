@@ -75,7 +75,9 @@ Notes on the table:
   crossings of characterise/crossings.toml (runs/crossings.txt, extracted gm_cell). The budget
   of passives, coefficient residue and cell term is in doc/budget.rst.
 - The follower-loop probe opens each loop at the follower's drain and finds the shunt and mirror
-  gates there by net and pin, since the extracted netlist numbers its devices afresh.
+  gates there by net and pin, since the extracted netlist numbers its devices afresh. The
+  saturation-margin bench (benches/margins.py) finds each judged device of gm_cell and cmfb the
+  same way, by model, gate and drain-source nets, and names it as in the schematic.
 - The ac, follower, common-mode, tuning-loop, supply and one-cell benches were also run at the
   eight crossings of characterise/crossings.toml with the extracted cell (runs/crossings.txt).
   Every figure there holds its row. The lowest vc2 - vc1 in the supply dip is 35.5 mV, at
@@ -126,7 +128,7 @@ saturation-margin, switch, cell-offset and node-tally runs.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; tuning and darter_quad hold instances only |
-| benches/ | ngspice decks, one per bench of the sign-off configuration, and the loop probe |
+| benches/ | ngspice decks, one per bench of the sign-off configuration, the loop probe and the saturation-margin bench |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | characterise/ | decks and configuration of the characterisation runs |
 | runs/ | recorded characterisation and sign-off figures, each with the command that made it |
