@@ -247,8 +247,10 @@ THD lost in the follower redesign
 - Also seen: with every node side 0.12 V off vcm (480 mVpp differential, beyond the 300 mVpp of
   the rows), the follower load's top device and the output-sink cascodes leave saturation at
   ss_cold on the 2 kHz range, by up to 179 mV, where the design before kept 22 mV worst
-  (runs/margins.txt, schematic). The load on vbcp, at about 0.45 V of overdrive, takes that
-  headroom at 1.62 V, which fits ss_cold being the worst THD corner. It is not changed yet.
+  (runs/margins.txt of 2026-12-24, schematic; the margins bench has since recorded 80.8 mV
+  worst, on the follower load's drain-end device). The load on vbcp, at about 0.45 V of
+  overdrive, takes that headroom at 1.62 V, which fits ss_cold being the worst THD corner. It is
+  not changed yet.
 
 A res_xhigh_po body source out of range
 ---------------------------------------

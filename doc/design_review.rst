@@ -238,8 +238,12 @@ the bench, row or characterisation run that covers each case, or says that its p
      - At 1.62 V the output cascodes, the sinks and the follower load's top device leave
        saturation with the nodes at vcm +/-0.12 V, which costs about 5 dB of THD at ss_cold.
      - medium
-     - Not built yet: the headroom budget at 1.62 V and -40 C, and the margins bench as a row.
-     - stretch row thd_stretch (missed, signoff/pending); ``make margins`` (runs/margins.txt)
+     - Not built yet: the headroom budget at 1.62 V and -40 C. The margins bench judges every
+       current source, mirror, cascode, follower and follower load of gm_cell and cmfb, the
+       extracted gm_cell included, as the project row margins.
+     - project row margins at every corner (missed on the extracted gm_cell: -39.1 mV at tt on
+       the 20 kHz range, -80.8 mV at ss_cold on the 2 kHz range); stretch row thd_stretch
+       (missed, signoff/pending); ``make margins`` (runs/margins.txt)
    * - R17
      - ``make demo`` judges each range's run against the other range's cutoff row and prints two
        missed rows, and its plot says schematic though gm_cell is extracted.
@@ -267,8 +271,9 @@ the bench, row or characterisation run that covers each case, or says that its p
        both range-change rows are met. It is not buffered yet.
      - project rows range_cm and range_tuning; runs/range_change_attempts.txt
    * - R20
-     - The follower xfp keeps only 16.5 mV of saturation margin at ss_cold on the 20 kHz range,
-       and neither vbcp, vbcn nor vcm reaches it.
+     - The follower xfp keeps only 16.5 mV of saturation margin at ss_cold on the 20 kHz range
+       (18.3 mV in runs/margins.txt as the margins bench recorded it), and neither vbcp, vbcn
+       nor vcm reaches it.
      - medium
      - Not built yet: a lower source-gate voltage for shunt and mirror, with the follower loop
        set again.
