@@ -101,3 +101,74 @@ vbf      follower gates of nine cells,       follower diode of the replica,    3
 vbcp meets the budget. vbnr and vbf do not, though both range-change rows hold with a wide
 margin. vbf follows vc2 as well as its own diode, so its figure includes the tuning loop's
 settling. Neither line is buffered yet.
+
+Headroom at 1.62 V and -40 C
+----------------------------
+
+Every node of the ladder swings about vcm, and the margins row holds each side of every node at
+vcm +/-0.12 V, which is 480 mVpp differential. At ss_cold vdd is 1.62 V and vcm 1.024 V, so the
+high side sits at 1.145 V and the low side at 0.905 V. That leaves 0.475 V for the pfet stack of
+a cell's output (mirror half and cascode) and 0.905 V for its nfet stack (cascode, sink). The
+margin of a device is its |vds| less its |vdsat| from the kit's model; a series stack of equal
+devices is judged at its drain-end device, which saturates exactly when the stack does.
+
+The three bias levels sit as follows.
+
+- vcm is a long nfet stack in strong inversion in bias_gen, 1.02 to 1.03 V at every corner,
+  above mid-supply. At the swing the nfets under the low side keep 159 mV or more (the fixed
+  sinks and the cmfb tails), while the pfet stacks above the high side are down to tens of mV.
+- vbcp is the gate line of the follower loads and of the shunt and output cascodes. It is set by the follower
+  current, because the load stack copies bias_gen's range-stepped diode, so it sits where that
+  current puts it (0.54 V on the 20 kHz range and 0.68 V on the 2 kHz range at ss_cold). The
+  cascode source mp then sits one cascode source-gate voltage above it.
+- vbcn is the sink cascodes' gate, 1.01 V at ss_cold. It places the sink's drain about 0.25 V
+  above vss, nearly three times the sink's vdsat.
+
+Margins of the landed design with the nodes at vcm +/-0.12 V, ss_cold, worst instance of each
+device (margins bench on the schematic netlists, whose DC operating point matches the extracted
+gm_cell to 0.01 mV; runs/margins.txt). Values in mV.
+
+=========  ===========================  =====  =====  ======  =====  =====  ======
+device     role                         20 kHz range          2 kHz range
+---------  ---------------------------  --------------------  --------------------
+\          \                            vdsat  vds    margin  vdsat  vds    margin
+=========  ===========================  =====  =====  ======  =====  =====  ======
+xln1       follower load, drain end     119    875    756     110    30     -81
+xmnc       output cascode (low side)    32     25     -7      30     1      -29
+xfp        follower                     44     62     18      36     191    155
+xmp1       output mirror, drain end     180    232    52      114    186    72
+xsp1       shunt, drain end             180    240    60      114    194    80
+xmpc       output cascode (high side)   73     167    94      51     243    192
+xop1       fixed sink, drain end        91     251    160     57     311    254
+xopc1      steered sink, drain end      80     306    226     63     341    278
+xop        sink cascode                 37     425    388     34     324    291
+xspc       shunt cascode                58     1149   1091    42     1231   1189
+xrf1       cmfb start-up source         129    264    135     129    298    170
+xtn1       cmfb tail, drain end         91     265    174     91     264    174
+xsn1       cmfb integrator tail         90     259    168     90     256    166
+xap        cmfb pair                    46     526    479     46     561    514
+xsf1       cmfb sense source            129    641    512     129    609    480
+=========  ===========================  =====  =====  ======  =====  =====  ======
+
+At rest every device of gm_cell keeps more than 100 mV (xfp is the least, 101 mV at ss_cold on
+the 20 kHz range). The misses at the swing are not a placement of vbcp, vbcn or vcm but a
+current budget. The shunt and mirror are class A, and a cell across a differential input v
+steers G v / 2 to each side. At ss_cold on the 20 kHz range the standing shunt current is
+174 nA and G times 0.12 V is 170 nA, so at the swing the low side's shunt and mirror turn off.
+Its fn then rises towards vdd less one threshold, and the follower load (xln1) and the output
+cascode (xmnc) of that side leave saturation. On the high side the shunt carries about twice its
+standing current, so fp falls, and xfp is left with 18 mV. No bias level reaches either: a
+device whose current has gone to zero is not brought back into saturation by its gate line,
+and fp is set by the shunt's own source-gate voltage.
+
+So the standing shunt current must exceed G times 0.12 V with room to spare, and the shunt and
+mirror must be wide enough that the high side's source-gate voltage still leaves xfp its
+margin. runs/headroom_attempts.txt records the attempts, on the schematic netlists. Raising the
+standing current by a fourth (one more shunt-copy unit in tune_amp) and making the shunt and
+mirror four times as wide (w 13.6 l 17) meets every gm_cell margin but xmnc at ss_cold
+(48 mV). With narrower output cascodes (w 2 l 2) and a longer sense diode and output mirror in
+cmfb (l 4) the margins row is met at every corner on both ranges, 56 mV worst, at about 43 uW at
+tt. The larger gates on fp then move the follower-loop pole from 185 to 84 kHz, so the lead
+capacitors, the node capacitors and the cmfb loop have to be set again (peaking 3.1 dB and
+pm_cmfb 41.8 deg at ff_hot), and gm_cell has to be redrawn. That redesign is not done, and the
+margins row is listed in signoff/pending.

@@ -360,3 +360,55 @@ Larger shunt and mirror broke the 20 kHz peaking
   ss_cold cutoff (runs/offset_attempts.txt, attempt 1).
 - Fix: not kept. The shunt and mirror stay at 116 um2 a stack.
 
+
+Full scale below 400 mVpp
+-------------------------
+
+- Symptom: THD against amplitude (``make thd-sweeps``, runs/thd_sweeps.txt, extracted gm_cell)
+  falls off a cliff above the 300 mVpp of the THD row. At a fifth of the cutoff the 20 kHz range
+  reads -47.1 to -49.6 dBc at 300 mVpp, -35.8 to -38.8 dBc at 400 mVpp and -19.0 to -22.9 dBc
+  at 500 mVpp. The 2 kHz range holds -45.3 and -48.6 dBc at 400 mVpp at tt and ff_hot, but
+  -22.3 dBc at ss_cold. At 300 mVpp and half the cutoff the 20 kHz range reads -36.2 to
+  -38.9 dBc and the 2 kHz range -40.1 to -48.5 dBc.
+- Cause, estimated from the tt operating points and not simulated device by device: the shunt
+  and mirror pfets of a cell are class A, so a cell can steer at most its standing shunt current
+  of signal to a side, 182 nA on the 20 kHz range and 66 nA on the 2 kHz range at tt. A cell
+  across a differential input v gives G v / 2 a side, so at 400 mVpp the input cells need
+  157 nA (20 kHz) and 61 nA (2 kHz) at tt. The rise with the tone's frequency is not analysed
+  yet: from a fifth to half the cutoff on the 20 kHz range the model, which holds only each
+  cell's cubic term, rises by 0.1 to 4.3 dB, where the transistors rise by 8.2 to 13.0 dB.
+- Fix: none yet. The rows of the specification (300 mVpp at 4 kHz on the 20 kHz range) hold,
+  and the datasheet states the amplitudes and tones at which THD stays below -40 dBc. More
+  standing shunt current raises the offset (design review R5), so the current, the headroom at
+  1.62 V and the offset are to be set together with the stretch THD rows.
+
+
+Low side off at vcm +/-0.12 V
+-----------------------------
+
+- Symptom: the margins row misses at every corner on the landed design, -80.8 mV worst (the
+  follower load xln1 at ss_cold on the 2 kHz range and at ff_hot on the 20 kHz range) and
+  -39.1 mV at tt (the output cascode xmnc).
+- Cause, simulated (runs/headroom_attempts.txt, attempt 0, and doc/budget.rst): the standing
+  shunt current of a cell is about G times 0.12 V, so with the nodes at vcm +/-0.12 V the low
+  side's shunt and mirror carry no current. Its fn rises, and its follower load and output
+  cascode leave saturation. The high side carries twice its standing current and leaves xfp
+  18 mV at ss_cold on the 20 kHz range.
+- Fix: not kept. A fourth more standing current with the shunt and mirror four times as wide,
+  narrower output cascodes and a longer cmfb sense diode meet the row on the schematic
+  (attempt 5), but the wider gates on fp move the follower-loop pole from 185 to 84 kHz, which
+  peaks the 20 kHz range and moves both cutoffs, and pm_cmfb falls to 41.8 deg at ff_hot. The
+  lead capacitors, the node capacitors and the cmfb loop are to be set again and gm_cell
+  redrawn before it lands.
+
+
+Tuning late after enable at ss_cold on the 2 kHz range
+------------------------------------------------------
+
+- Symptom: 200 us after enable vc2 - vc1 is 9.9% from its final value at ss_cold on the 2 kHz
+  range (row enable_tuning, at most 5%); every other corner and range is within 1.6%.
+- Cause, partly found by simulation (runs/enable_tuning.txt): vbcp, vbnr and vbpr are settled
+  by 120 us after the start of the run, but the replica's output routp stays within 0.07 V of
+  vss until between 120 and 220 us, and vc2 - vc1 reaches its final value only by 320 us. Why
+  routp is held low is not found yet.
+- Fix: none yet; the row is listed in signoff/pending.

@@ -238,11 +238,15 @@ the bench, row or characterisation run that covers each case, or says that its p
      - At 1.62 V the output cascodes, the sinks and the follower load's top device leave
        saturation with the nodes at vcm +/-0.12 V, which costs about 5 dB of THD at ss_cold.
      - medium
-     - Not built yet: the headroom budget at 1.62 V and -40 C. The margins bench judges every
-       current source, mirror, cascode, follower and follower load of gm_cell and cmfb, the
-       extracted gm_cell included, as the project row margins.
-     - project row margins at every corner (missed on the extracted gm_cell: -39.1 mV at tt on
-       the 20 kHz range, -80.8 mV at ss_cold on the 2 kHz range); stretch row thd_stretch
+     - The headroom budget at 1.62 V and -40 C is in doc/budget.rst. The margins bench judges
+       every current source, mirror, cascode, follower and follower load of gm_cell and cmfb,
+       the extracted gm_cell included, as the project row margins. The misses are a current
+       budget rather than a placement of vbcp, vbcn or vcm: the low side of a cell turns off at
+       the swing. Five attempts on the schematic (runs/headroom_attempts.txt); the fifth meets
+       the row but needs the follower loop, the centring and the cmfb loop set again and gm_cell
+       redrawn, which is not done.
+     - project row margins at every corner (missed: -80.8 mV at ss_cold on the 2 kHz range and
+       at ff_hot on the 20 kHz range, -39.1 mV at tt; signoff/pending); stretch row thd_stretch
        (missed, signoff/pending); ``make margins`` (runs/margins.txt)
    * - R17
      - ``make demo`` judges each range's run against the other range's cutoff row and prints two
@@ -259,10 +263,12 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The vbcp buffer of R15 replaces the assist, and vbcp now settles within 53 to 93 us of
        enable. 200 us after enable vc2 - vc1 is within 0.2% of its final value on the 20 kHz
        range at tt and ss_cold, 1.7% at tt on the 2 kHz range, and 7.9% at ss_cold on the
-       2 kHz range, where the tuning loop itself is still recovering. These figures are from
-       the buffer's attempt 2 and were not run again with the widened pair. The row on
-       vc2 - vc1 after enable is not built yet.
-     - row cm_settle; runs/range_change_attempts.txt
+       2 kHz range, where the tuning loop itself is still recovering. The project row
+       enable_tuning now judges it at every corner on both ranges: 9.9% at ss_cold on the 2 kHz
+       range, 1.6% or less elsewhere (runs/enable_tuning.txt). There the replica's output routp
+       stays near vss until about 200 us after enable; its cause is not found yet.
+     - rows cm_settle and enable_tuning (enable_tuning missed, signoff/pending);
+       runs/enable_tuning.txt
    * - R19
      - Once vbcp is fast, vbnr (about 22 to 25 pF on 0.14 uA) is the next slow line at a range
        change.
@@ -275,6 +281,8 @@ the bench, row or characterisation run that covers each case, or says that its p
        (18.3 mV in runs/margins.txt as the margins bench recorded it), and neither vbcp, vbcn
        nor vcm reaches it.
      - medium
-     - Not built yet: a lower source-gate voltage for shunt and mirror, with the follower loop
-       set again.
-     - ``make margins`` (runs/margins.txt); cell_thd at ss_cold
+     - Tried on the schematic: shunt and mirror two and four times as wide at the same length
+       (runs/headroom_attempts.txt, attempts 2 to 5). At four times xfp keeps 55 mV or more at the swing,
+       but the gates on fp move the follower-loop pole from 185 to 84 kHz and the follower loop
+       and its lead capacitors are to be set again. Not landed.
+     - ``make margins`` (runs/margins.txt); project row margins; runs/headroom_attempts.txt
