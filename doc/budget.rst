@@ -163,12 +163,14 @@ and fp is set by the shunt's own source-gate voltage.
 
 So the standing shunt current must exceed G times 0.12 V with room to spare, and the shunt and
 mirror must be wide enough that the high side's source-gate voltage still leaves xfp its
-margin. runs/headroom_attempts.txt records the attempts, on the schematic netlists. Raising the
-standing current by a fourth (one more shunt-copy unit in tune_amp) and making the shunt and
-mirror four times as wide (w 13.6 l 17) meets every gm_cell margin but xmnc at ss_cold
-(48 mV). With narrower output cascodes (w 2 l 2) and a longer sense diode and output mirror in
-cmfb (l 4) the margins row is met at every corner on both ranges, 56 mV worst, at about 43 uW at
-tt. The larger gates on fp then move the follower-loop pole from 185 to 84 kHz, so the lead
-capacitors, the node capacitors and the cmfb loop have to be set again (peaking 3.1 dB and
-pm_cmfb 41.8 deg at ff_hot), and gm_cell has to be redrawn. That redesign is not done, and the
-margins row is listed in signoff/pending.
+margin. runs/headroom_attempts.txt records the attempts. Raising the standing current by a
+fourth (one more shunt-copy unit in tune_amp), with the shunt and mirror two to four times as
+wide, narrower output cascodes (w 2 l 2) and a longer sense diode and output mirror in cmfb
+(l 4), meets the margins row at every corner on both ranges, 56 mV worst on the schematic. Carried
+through to a redrawn and extracted gm_cell (attempt 7: w 6.8, lead capacitors w 35, node
+capacitors re-centred, a larger standing sink on vc2), the same change meets the stretch THD row
+at every corner (-51.4 dBc worst) at 44.2 uW. It also costs phase in the node-2 common-mode loop
+at ff_hot on the 2 kHz range, and the remedies tried so far (more integrator capacitance, or
+integrating pairs of lower transconductance) slow the common-mode and tuning settling after
+enable past their rows; the offset run of that attempt reads 4.7 mV. So the landed design keeps
+the old currents, and the margins row is listed in signoff/pending.

@@ -394,12 +394,12 @@ Low side off at vcm +/-0.12 V
   side's shunt and mirror carry no current. Its fn rises, and its follower load and output
   cascode leave saturation. The high side carries twice its standing current and leaves xfp
   18 mV at ss_cold on the 20 kHz range.
-- Fix: not kept. A fourth more standing current with the shunt and mirror four times as wide,
-  narrower output cascodes and a longer cmfb sense diode meet the row on the schematic
-  (attempt 5), but the wider gates on fp move the follower-loop pole from 185 to 84 kHz, which
-  peaks the 20 kHz range and moves both cutoffs, and pm_cmfb falls to 41.8 deg at ff_hot. The
-  lead capacitors, the node capacitors and the cmfb loop are to be set again and gm_cell
-  redrawn before it lands.
+- Fix: not kept. A fourth more standing current with the shunt and mirror wider, narrower output
+  cascodes and a longer cmfb sense diode meet the row (attempts 5 to 7). Drawn and extracted
+  (attempt 7) the change also meets the stretch THD row at every corner, but pm_cmfb falls to
+  41.7 deg at ff_hot on the 2 kHz range, the common-mode remedies slow cm_settle past 10 mV at tt
+  on the 2 kHz range, and the offset run reads 4.7 mV. The common-mode loop's integrator is to be
+  set again for the larger steered current before the change lands.
 
 
 Tuning late after enable at ss_cold on the 2 kHz range

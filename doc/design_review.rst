@@ -242,9 +242,9 @@ the bench, row or characterisation run that covers each case, or says that its p
        every current source, mirror, cascode, follower and follower load of gm_cell and cmfb,
        the extracted gm_cell included, as the project row margins. The misses are a current
        budget rather than a placement of vbcp, vbcn or vcm: the low side of a cell turns off at
-       the swing. Five attempts on the schematic (runs/headroom_attempts.txt); the fifth meets
-       the row but needs the follower loop, the centring and the cmfb loop set again and gm_cell
-       redrawn, which is not done.
+       the swing. Seven attempts (runs/headroom_attempts.txt): from the fifth on the row is met,
+       and the seventh, drawn and extracted, also meets the stretch THD row at every corner, but
+       misses pm_cmfb or cm_settle and the offset row, so it is not landed.
      - project row margins at every corner (missed: -80.8 mV at ss_cold on the 2 kHz range and
        at ff_hot on the 20 kHz range, -39.1 mV at tt; signoff/pending); stretch row thd_stretch
        (missed, signoff/pending); ``make margins`` (runs/margins.txt)
@@ -281,8 +281,8 @@ the bench, row or characterisation run that covers each case, or says that its p
        (18.3 mV in runs/margins.txt as the margins bench recorded it), and neither vbcp, vbcn
        nor vcm reaches it.
      - medium
-     - Tried on the schematic: shunt and mirror two and four times as wide at the same length
-       (runs/headroom_attempts.txt, attempts 2 to 5). At four times xfp keeps 55 mV or more at the swing,
-       but the gates on fp move the follower-loop pole from 185 to 84 kHz and the follower loop
-       and its lead capacitors are to be set again. Not landed.
+     - Tried: shunt and mirror two to four times as wide at the same length
+       (runs/headroom_attempts.txt, attempts 2 to 7). At twice the width xfp keeps 60 mV at the
+       swing on the schematic, and with lead capacitors of w 35 the follower loop keeps 69.9 deg and the peaking
+       0.25 dB on the extracted cell (attempt 7). Not landed, with the rest of attempt 7.
      - ``make margins`` (runs/margins.txt); project row margins; runs/headroom_attempts.txt
