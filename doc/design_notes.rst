@@ -407,8 +407,12 @@ Tuning late after enable at ss_cold on the 2 kHz range
 
 - Symptom: 200 us after enable vc2 - vc1 is 9.9% from its final value at ss_cold on the 2 kHz
   range (row enable_tuning, at most 5%); every other corner and range is within 1.6%.
-- Cause, partly found by simulation (runs/enable_tuning.txt): vbcp, vbnr and vbpr are settled
-  by 120 us after the start of the run, but the replica's output routp stays within 0.07 V of
-  vss until between 120 and 220 us, and vc2 - vc1 reaches its final value only by 320 us. Why
-  routp is held low is not found yet.
-- Fix: none yet; the row is listed in signoff/pending.
+- Cause, found by simulation (runs/enable_tuning.txt): before enable fp and fn of the replica
+  sit at 0.81 V. Once vbf and vbcp come up, the shunts conduct and lift dp and dn of the replica
+  to 0.77 to 0.89 V, the loops drive fp and fn towards vdd to pull them down, and the mirrors
+  turn off. The replica's output routp then stays near vss from about 40 to 100 us after enable
+  and pulls the tuning integrator down by 0.24 V, which takes until about 230 us after enable
+  to recover.
+- Fix: none yet. A capacitor from vc2 to enb, which drops vc2 at enable, gave 9.3% and was not
+  kept. Holding fp and fn at vdd while en is low needs a switch in gm_cell and a change of its
+  drawing; the row is listed in signoff/pending.

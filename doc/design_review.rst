@@ -265,8 +265,10 @@ the bench, row or characterisation run that covers each case, or says that its p
        range at tt and ss_cold, 1.7% at tt on the 2 kHz range, and 7.9% at ss_cold on the
        2 kHz range, where the tuning loop itself is still recovering. The project row
        enable_tuning now judges it at every corner on both ranges: 9.9% at ss_cold on the 2 kHz
-       range, 1.6% or less elsewhere (runs/enable_tuning.txt). There the replica's output routp
-       stays near vss until about 200 us after enable; its cause is not found yet.
+       range, 1.6% or less elsewhere (runs/enable_tuning.txt). There the replica's fp and fn start at
+       0.81 V, the shunts lift dp and dn when the loops start, and the replica's output routp
+       stays near vss from about 40 to 100 us after enable, which pulls the tuning integrator
+       down (simulated). Not mended yet.
      - rows cm_settle and enable_tuning (enable_tuning missed, signoff/pending);
        runs/enable_tuning.txt
    * - R19
