@@ -70,11 +70,11 @@ and half of the noise, so it is sized as one (runs/follower_attempts.txt, attemp
 - Current, 20 kHz range: follower 233 to 269 nA, shunt and mirror 174 to 185 nA, fixed sink 116
   to 124 nA (runs/cell_ac.txt). On the 2 kHz range the follower carries 0.38 of its 20 kHz
   current, the shunt and mirror 0.36 and the fixed sink 0.29 (tt, runs/offset_attempts.txt).
-- What it gives (extracted cell): pm_follower 63.8 deg or more at every corner and crossing;
-  noise 140 uV worst on the 20 kHz range (row 150 uV); offset sigma 2.07 and 3.13 mV (row 3 mV,
-  runs/offset_draws.txt); peaking 0.21 dB worst (row 0.3 dB); stopband -55.3 dB worst.
-  It costs THD: -46.8 dBc at ss_cold against the -50 dBc stretch row (design notes, "THD lost
-  in the follower redesign"). The tuning headroom in a supply dip to 1.0 V and the range change
+- What it gives (extracted cell, runs/signoff_table.md): pm_follower 67.9 deg or more at every
+  corner (63.8 deg or more at the crossings, runs/crossings.txt); noise 139.5 uV worst on the
+  20 kHz range (row 150 uV); offset sigma 2.28 and 2.76 mV (row 3 mV); peaking 0.19 dB worst
+  (row 0.3 dB); stopband -55.3 dB worst. It costs THD: -47.1 dBc at ss_cold against the -50 dBc
+  stretch row (design notes, "THD lost in the follower redesign"). The tuning headroom in a supply dip to 1.0 V and the range change
   while running, which it first cost too, are mended by the vbcp buffer and the larger vc2 hold
   capacitor (design notes). The sign-off figures are those of runs/signoff_table.md.
 
@@ -109,8 +109,9 @@ Every node of the ladder swings about vcm, and the margins row holds each side o
 vcm +/-0.12 V, which is 480 mVpp differential. At ss_cold vdd is 1.62 V and vcm 1.024 V, so the
 high side sits at 1.145 V and the low side at 0.905 V. That leaves 0.475 V for the pfet stack of
 a cell's output (mirror half and cascode) and 0.905 V for its nfet stack (cascode, sink). The
-margin of a device is its |vds| less its |vdsat| from the kit's model; a series stack of equal
-devices is judged at its drain-end device, which saturates exactly when the stack does.
+margin of a device is the magnitude of its vds less that of its vdsat from the kit's model. A
+series stack of equal devices is judged at its drain-end device, which saturates exactly when
+the stack does.
 
 The three bias levels sit as follows.
 

@@ -58,7 +58,7 @@ Common-mode loops opened at cmc have a right-half-plane pole
   of the node, cmfb and termination together. It read 78.5 deg worst (tt, 2 kHz range) with the
   schematic gm_cell (``signoff sim signoff/darter_quad.toml cmfb_loop`` at every corner and
   range), and 66.6 deg worst with the extracted cell and the faster cmfb integrator
-  (runs/signoff_table.md).
+  (runs/signoff_table.md of that design).
 
 Measures evaluated twice
 ------------------------
@@ -130,7 +130,7 @@ Slow common-mode tail after enable
 - Fix: the integrating pairs' tails were tripled to 0.1 uA, which moves the integrator's zero up
   three times. With the shaped tuning current in place, cm_settle reads 5.5 mV worst (ff_hot,
   20 kHz range) and pm_cmfb 66.6 deg worst (tt, 2 kHz range), from the sign-off run in
-  runs/signoff_table.md (extracted gm_cell).
+  runs/signoff_table.md of that design (extracted gm_cell).
 
 Tuning that follows the resistor's temperature coefficient
 ----------------------------------------------------------
@@ -159,7 +159,8 @@ Tuning loop opened at vc2 has a right-half-plane pole
 - Cause: opened at vc2, the path from vc2 through the vbf replica to the replica's followers
   still reached the integrator and closed a weak positive loop around it.
 - Fix: the loop is opened at the gate of the vc2 driver, where every path from vc2 back to vi
-  lies inside the measured loop. The margin reads 76.1 to 77.6 deg (runs/signoff_table.md).
+  lies inside the measured loop. The margin reads 76.1 to 77.6 deg (runs/signoff_table.md of
+  that design).
 
 Switched integrator capacitor in tune_amp
 -----------------------------------------

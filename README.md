@@ -34,25 +34,29 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 
 | figure | limit | tt, 20 kHz | tt, 2 kHz | worst corner | status |
 |---|---|---|---|---|---|
-| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.01 dB | -0.03 dB | -0.21 dB (ss_cold, 20 kHz) | met |
-| gain of a tone at 10 fc, from enable | at most -40 dB | -55.0 dB | -58.9 dB | -55.0 dB (tt, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.69 kHz | 1934 Hz | 15.79 and 24.04 kHz, 1610 and 2252 Hz (ss_cold, ff_hot) | met |
+| gain of a tone at fc/5, from enable | -1 to 1 dB | -0.01 dB | -0.04 dB | -0.20 dB (ss_cold, 20 kHz) | met |
+| gain of a tone at 10 fc, from enable | at most -40 dB | -55.0 dB | -59.4 dB | -55.0 dB (tt, 20 kHz) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.68 kHz | 1948 Hz | 15.83 and 23.93 kHz, 1621 and 2267 Hz (ss_cold, ff_hot) | met |
 | DC gain | -0.5 to 0.5 dB | -0.002 dB | -0.004 dB | -0.012 dB (ff_hot, 2 kHz) | met |
-| passband peaking | at most 0.3 dB | 0 dB | 0 dB | 0.21 dB (ff_hot, 20 kHz) | met |
-| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.4 dBc | | -46.8 dBc (ss_cold) | met, stretch missed |
-| output noise (.noise) | 150 uV, 300 uV | 128 uV | 79 uV | 140 uV (ff_hot, 20 kHz) | met |
+| passband peaking | at most 0.3 dB | 0.002 dB | 0 dB | 0.19 dB (ff_hot, 20 kHz) | met |
+| THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.5 dBc | | -47.1 dBc (ss_cold) | met, stretch missed |
+| output noise (.noise) | 150 uV, 300 uV | 128 uV | 77 uV | 139 uV (ff_hot, 20 kHz) | met |
 | power, reference included | at most 60 uW | 39.7 uW | | tt only | met |
-| follower-loop phase margin | at least 50 deg | 72.3 deg | 65.8 deg | 65.3 deg (ff_hot, 2 kHz) | met |
-| tuning-loop phase margin | at least 50 deg | 75.4 deg | 75.1 deg | 74.7 deg (ff_hot, 2 kHz) | met |
-| common-mode loop phase margin | at least 50 deg | 59.8 deg | 62.2 deg | 56.0 deg (ff_hot, 2 kHz) | met |
-| output common mode 200 us after enable | at most 10 mV | 0.47 mV | 4.7 mV | 4.7 mV (tt, 2 kHz) | met |
-| input offset, sigma of 30 samples | at most 3 mV | 2.07 mV | 3.13 mV | tt only | open (2 kHz) |
-| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.31 mV, 0.037% | 0.004 mV, 0.004% | 0.31 mV, 0.037% (tt, 20 to 2 kHz) | met |
-| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | 0.02 mV | 0.29 mV | 0.29 mV (tt, 2 kHz) | met |
-| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.7 mV | 73.4 mV | 42.8 mV (ss_cold, 20 kHz) | met |
-| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 63.0 dB (tt, 2 kHz) | met |
-| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -59.8 dB | -55.3 dB (tt, 20 kHz) | met |
-| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -52.3 dBc | -50.4 dBc | -49.8 dBc (ff_hot, 2 kHz) | met, stretch missed |
+| follower-loop phase margin | at least 50 deg | 72.3 deg | 69.0 deg | 67.9 deg (ff_hot, 2 kHz) | met |
+| tuning-loop phase margin | at least 50 deg | 75.5 deg | 73.0 deg | 72.9 deg (ff_hot, 2 kHz) | met |
+| common-mode loop phase margin | at least 50 deg | 59.9 deg | 65.9 deg | 58.9 deg (ss_cold, 20 kHz) | met |
+| output common mode 200 us after enable | at most 10 mV | 0.51 mV | 4.3 mV | 4.3 mV (tt, 2 kHz) | met |
+| vc2 - vc1 200 us after enable | at most 5% | 0.08% | 1.6% | 9.9% (ss_cold, 2 kHz) | missed (listed) |
+| input offset, sigma of 30 samples | at most 3 mV | 2.28 mV | 2.76 mV | tt only | met |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.20 mV, 0.025% | 0.001 mV, 0.018% | 0.20 mV (tt, 20 to 2 kHz), 0.046% (ss_cold, 2 to 20 kHz) | met |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | 0.03 mV | 1.1 mV | 1.1 mV (tt, 2 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.6 mV | 72.0 mV | 42.8 mV (ss_cold, 20 kHz) | met |
+| saturation margin, nodes at vcm +/-0.12 V | at least 50 mV | -39.1 mV | -38.8 mV | -80.8 mV (ff_hot, 20 kHz; ss_cold, 2 kHz) | missed (listed) |
+| model cutoff against the ac bench | at most 3% | 1.06% | 0.19% | 1.33% (ff_hot, 20 kHz) | met |
+| supply rejection at 1 kHz (stretch) | at least 40 dB | 118 dB | | 118 dB (ss_cold) | met |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 57.9 dB (tt, 2 kHz) | met |
+| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -60.0 dB | -55.3 dB (tt, 20 kHz) | met |
+| THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -52.4 dBc | -43.2 dBc | -42.2 dBc (ss_cold, 2 kHz) | met, stretch missed |
 | area of the drawn gm_cell | | 20,175 um2 | | | |
 
 ![Frequency response at tt](doc/frequency_response.png)
@@ -66,9 +70,17 @@ Notes on the table:
 - The sign-off table gives the worst corner of each row, and the tt columns come from the
   same run's values (build/signoff/darter_quad/spec/values.csv). Where a row has several loops,
   the tt column gives the lowest margin.
-- The offset row on the 2 kHz range sits at its limit. Two 30-sample estimates of the same cell
-  design read 2.88 and 3.13 mV, and the later one is the sign-off figure
-  (runs/offset_draws.txt). It is listed in signoff/pending.
+- The margins row (benches/margins.py) holds every node side at vcm +/-0.12 V, 480 mVpp
+  differential. There the low side of a cell runs out of current, since its standing shunt
+  current is about G times 0.12 V, and its follower load and output cascode leave saturation
+  (doc/budget.rst, "Headroom at 1.62 V and -40 C"). A fourth more standing current meets the row
+  and the stretch THD row, but costs the common-mode loop's phase and settling and the offset
+  row (runs/headroom_attempts.txt). The row is listed in signoff/pending.
+- vc2 - vc1 is 9.9% from its final value 200 us after enable at ss_cold on the 2 kHz range and
+  settles by about 230 us (runs/enable_tuning.txt). The row is listed in signoff/pending.
+- The offset row on the 2 kHz range reads 2.76 mV. Thirty-sample estimates of one design spread
+  by about 13%, and the same cell has read 2.88 and 3.13 mV with other draws
+  (runs/offset_draws.txt), so the margin is thin.
 - The resistor's temperature coefficient, which ngspice drops and the corners restore through
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
@@ -112,8 +124,8 @@ Draw gm_cell, run the filter at typical and write its frequency response to
 
     make demo
 
-Run the tests (unit tests of the loop probe, then `signoff run` on every configuration in
-`signoff/`):
+Run the tests (unit tests of the loop probe, the model and the sweep tools, then `signoff run`
+on every configuration in `signoff/`):
 
     make test
 
@@ -122,6 +134,21 @@ Run the tests (unit tests of the loop probe, then `signoff run` on every configu
 `make layout` writes build/gds/gm_cell.gds and `make layout-png` the layout picture. The
 characterisation runs are make targets that write to `runs/`: `make characterise` runs the xi,
 saturation-margin, switch, cell-offset and node-tally runs.
+
+The model of the filter (model/, numpy and scipy) takes its parameters from one extracted
+gm_cell and the node capacitors simulated in the filter's own bias at each corner, by the model
+bench of the sign-off run. The long sweeps run outside CI and write a record to `runs/` and a
+plot to `doc/`, with the model's curve beside a few transistor points:
+
+| target | record | what it sweeps |
+|---|---|---|
+| `make model-parameters` | runs/model_parameters.txt | the model bench at tt, ss_cold and ff_hot; the sweeps below read its parameters |
+| `make thd-sweeps` | runs/thd_sweeps.txt | THD against output amplitude (50 to 600 mVpp) and tone (1 to 10 kHz), both ranges, three corners |
+| `make response-corners` | runs/response_corners.txt | frequency response at every corner, both ranges |
+| `make noise-density` | runs/noise_density.txt | output noise density from 10 Hz to 1 MHz at tt, both ranges |
+| `make cutoff-temperature` | runs/cutoff_temperature.txt | cutoff from -40 to 85 C, with the resistor's temperature coefficient restored and held, and the silicon estimate |
+
+The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Layout of the project
 
@@ -134,4 +161,6 @@ saturation-margin, switch, cell-offset and node-tally runs.
 | runs/ | recorded characterisation and sign-off figures, each with the command that made it |
 | doc/ | design review table, design notes, cutoff and follower-loop budget (budget.rst), plots |
 | layout/ | the klayout.db script that draws gm_cell, and the script of its picture |
-| tests/ | unit tests of the loop probe, their test decks and the planted faults |
+| model/ | the numpy and scipy model of the filter and its bench |
+| tools/ | the plotting and sweep scripts behind the make targets |
+| tests/ | unit tests of the loop probe, the model and the sweep tools, their test decks and the planted faults |
