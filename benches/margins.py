@@ -10,6 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+from loop_probe import GROUND, in_kit, split_params, strip_comment  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+
 SCHEMATICS = {"gm_cell": "cells/gm_cell.spice", "cmfb": "cells/cmfb.spice"}
 FILTER = "xdut"  # the filter's instance in benches/fixture.spice
 INPUT_V = 0.24  # differential, so every node side sits 0.12 V off vcm
@@ -17,7 +22,6 @@ NODESET = (".nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.12 v(xdut.n
            "v(xdut.n2p)=1.12 v(xdut.n2n)=0.88 v(outp)=1.12 v(outn)=0.88")
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__([np])fet_")
-GROUND = ("0", "gnd")
 SIZE_KEYS = ("w", "l", "nf", "m", "mult")
 FATAL_LOG = re.compile(r"^\s*error|simulation\(s\) aborted|doanalyses|no such vector|not available",
                        re.IGNORECASE | re.MULTILINE)
@@ -96,8 +100,8 @@ class Device:
             key, _, value = param.partition("=")
             if key in SIZE_KEYS:
                 try:
-                    values[key] = round(spice_number(value), 9)
-                except BenchError as error:
+                    values[key] = round(model_bench.spice_number(value), 9)
+                except model_bench.BenchError as error:
                     raise BenchError(f"{self.origin}: {self.name}: {error}") from None
         if "w" not in values or "l" not in values:
             raise BenchError(f"{self.origin}: {self.name} has no w or l")
@@ -123,7 +127,7 @@ class Subckt:
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = re.sub(r"(^|\s)\$.*$", "", raw.split(";", 1)[0]).strip()
+        line = strip_comment(raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -133,26 +137,6 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
-
-
-def split_params(tokens):
-    for index, token in enumerate(tokens):
-        if token == "params:" or "=" in token:
-            return tokens[:index], tokens[index:]
-    return tokens, []
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text)
-    if not match:
-        raise BenchError(f"cannot read the SPICE number {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
-
-
-def in_kit(path):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-    return kit == path or kit in path.parents
 
 
 def read_netlist(path, subckts, top=None, skip=()):
@@ -316,11 +300,6 @@ echo margins_finished
 """
 
 
-def fixture(root):
-    text = (root / "benches" / "fixture.spice").read_text()
-    return text.replace(".include ../cells/", f".include {root}/cells/")
-
-
 def probe_lines(judged):
     """ngspice lines that print vds and vdsat of each judged transistor by its index."""
     lines = []
@@ -452,7 +431,7 @@ def main(argv=None):
             if not path.exists():
                 raise BenchError(f"{path} does not exist")
         judged, notes = judged_list(root, netlist, {header.resolve()})
-        deck = DECK.format(header=header, netlist=netlist, fixture=fixture(root), input_v=INPUT_V,
+        deck = DECK.format(header=header, netlist=netlist, fixture=model_bench.fixture(root), input_v=INPUT_V,
                            nodeset=NODESET, probes=probe_lines(judged))
         log = run_ngspice(args.ngspice, deck, directory)
         rows = margin_rows(judged, read_operating_points(log, len(judged)))
