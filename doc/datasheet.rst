@@ -102,7 +102,7 @@ Results
 -------
 
 Every figure below is *extracted*, from the sign-off run recorded in runs/signoff_table.md
-(``.ci/run`` on commit 0c55735: ``signoff run signoff/darter_quad.toml`` and ``signoff run
+(``.ci/run`` on commit 6654615: ``signoff run signoff/darter_quad.toml`` and ``signoff run
 signoff/gm_cell.toml``), except the model row, which sets the *model* against the extracted
 ac bench. Corners are tt, ss_cold and ff_hot on both ranges unless a row says otherwise. The
 rows marked "listed" stand in signoff/pending with their analysis.

@@ -1,4 +1,4 @@
-Written by `.ci/run` in a clean clone of commit 0c55735 on 2026-12-25, with ../shared beside it and an empty HOME. It exited 0 after 51.6 min on 8 cores, with up to three other ngspice processes sharing the machine for part of the run. `signoff run signoff/darter_quad.toml` ended SIGNOFF OPEN (3029 s): the margins row and the enable_tuning row miss and are listed in signoff/pending, and the stretch row thd_stretch misses. `signoff run signoff/gm_cell.toml` ended SIGNOFF PASS (its stretch row cell_thd_stretch misses), and the unit tests gave 170 passed. Extracted gm_cell (capacitance only) in all nine places and the replica, the other blocks from their schematics. Copied from build/signoff/darter_quad/spec/table.md and build/signoff/gm_cell/spec/table.md, where 'on the schematic' means that the other blocks have no layout. The later commits change records, documents and the reason text of signoff/pending only.
+Written by `.ci/run` in a clean clone of commit 6654615 on 2026-12-25, with ../shared beside it and an empty HOME. It exited 0 after 37.1 min on 8 cores, with no other simulation on the machine. `signoff run signoff/darter_quad.toml` ended SIGNOFF OPEN (2179 s): the margins row and the enable_tuning row miss and are listed in signoff/pending, and the stretch row thd_stretch misses. `signoff run signoff/gm_cell.toml` ended SIGNOFF PASS (its stretch row cell_thd_stretch misses), and the unit tests gave 170 passed. The run of commit 0c55735 (51.6 min, with other ngspice processes sharing the machine) gave the same table to the last digit. Extracted gm_cell (capacitance only) in all nine places and the replica, the other blocks from their schematics. Copied from build/signoff/darter_quad/spec/table.md and build/signoff/gm_cell/spec/table.md, where 'on the schematic' means that the other blocks have no layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
