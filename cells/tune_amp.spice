@@ -99,6 +99,26 @@ xcmd2 cmd cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.
 xcmoff cmg en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcmo1 vi cmg cmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcmo2 cmo cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Keep-alive sinks, about 17 nA each at tt, on the mirror diode and on vi. Their currents cancel at vi.
+* After enable the replica outputs stay off for up to 100 us at ss_cold on the 2 kHz range, and
+* without them cmg rests at vdd and the mirror lags the direct copy when the outputs come up,
+* which pulled vi down by 0.22 V.
+xkam1 cmg vbn kam1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam2 kam1 vbn kam2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam3 kam2 vbn kam3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam4 kam3 vbn kam4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam5 kam4 vbn kam5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam6 kam5 vbn kam6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam7 kam6 vbn kam7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkam8 kam7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav1 vi vbn kav1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav2 kav1 vbn kav2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav3 kav2 vbn kav3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav4 kav3 vbn kav4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav5 kav4 vbn kav5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav6 kav5 vbn kav6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav7 kav6 vbn kav7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xkav8 kav7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xcmpa1 vi routp cmpa vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
 xcmpa2 cmpa routp vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 as=0.17 ad=0.17 ps=1.78 pd=1.78
 xcmpb1 vi cgp cmpb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58

@@ -300,9 +300,9 @@ Start-up and range change
   than about 100 mV below vcm), the tuning loop brings vc2 - vc1 up from its start-up clamp,
   and a unity-gain buffer in bias_gen drives vbcp, the gate line of every follower load and
   cascode. The output common mode is within 10 mV of its final value 200 us after enable at
-  every corner (row cm_settle). vc2 - vc1 is within 5% of its final value 200 us after enable
-  at every corner except ss_cold on the 2 kHz range, where it is 9.9% off and settles by about
-  320 us (row enable_tuning, listed in signoff/pending; runs/enable_tuning.txt).
+  every corner (row cm_settle). vc2 - vc1 is within 3.3% of its final value 200 us after
+  enable at every corner, the most at ss_cold on the 2 kHz range (row enable_tuning, extracted
+  gm_cell, runs/enable_tuning.txt attempt 3).
 - Supply ramp with en tied to vdd, and a 10 us dip to 1.0 V: the start-up clamp in tune_amp keeps
   vc2 - vc1 positive, and the common mode settles within 10 mV by 200 us (rows supply_ramp_cm,
   supply_dip_cm, supply_tuning).
@@ -396,9 +396,8 @@ Not yet done
 - The stretch rows thd_stretch and cell_thd_stretch are missed (signoff/pending).
 - The margins row misses: with the nodes at vcm +/-0.12 V (480 mVpp differential) one side
   of a cell runs out of current and its follower load and output cascode leave saturation
-  (doc/budget.rst, "Headroom at 1.62 V and -40 C"; runs/headroom_attempts.txt). The row on
-  vc2 - vc1 after enable misses at ss_cold on the 2 kHz range. Both are listed in
-  signoff/pending.
+  (doc/budget.rst, "Headroom at 1.62 V and -40 C"; runs/headroom_attempts.txt). It is listed
+  in signoff/pending.
 - vbnr and vbf are not buffered and settle outside the 50 us bias-line budget, though the
   range-change rows hold.
 - A cutoff trim and a chopped sensor interface ahead of the filter are not part of this IP.

@@ -406,14 +406,16 @@ Low side off at vcm +/-0.12 V
 Tuning late after enable at ss_cold on the 2 kHz range
 ------------------------------------------------------
 
-- Symptom: 200 us after enable vc2 - vc1 is 9.9% from its final value at ss_cold on the 2 kHz
-  range (row enable_tuning, at most 5%); every other corner and range is within 1.6%.
-- Cause, found by simulation (runs/enable_tuning.txt): before enable fp and fn of the replica
-  sit at 0.81 V. Once vbf and vbcp come up, the shunts conduct and lift dp and dn of the replica
-  to 0.77 to 0.89 V, the loops drive fp and fn towards vdd to pull them down, and the mirrors
-  turn off. The replica's output routp then stays near vss from about 40 to 100 us after enable
-  and pulls the tuning integrator down by 0.24 V, which takes until about 230 us after enable
-  to recover.
-- Fix: none yet. A capacitor from vc2 to enb, which drops vc2 at enable, gave 9.3% and was not
-  kept. Holding fp and fn at vdd while en is low needs a switch in gm_cell and a change of its
-  drawing; the row is listed in signoff/pending.
+- Symptom: 200 us after enable vc2 - vc1 was 9.9% from its final value at ss_cold on the 2 kHz
+  range (row enable_tuning, at most 5%); every other corner and range was within 1.6%.
+- Cause, found by simulation (runs/enable_tuning.txt): the replica's outputs stay off until about
+  100 us after enable there, while its follower loops pull fp and fn down from near vdd. tune_amp
+  takes the routp copy to vi directly and the routn copy through a PMOS mirror, whose gate cmg
+  rests at vdd while routn is off. When both outputs come up together, the direct copy sinks from
+  vi at once and the mirror follows only once cmg has fallen by 0.8 V, so vi drops by 0.22 V and
+  takes until about 230 us after enable to recover.
+- Fix: a keep-alive sink of about 17 nA on cmg, and an equal one on vi so that the two cancel.
+  cmg then rests near its threshold and the mirror keeps pace. The row reads 3.3% at ss_cold on
+  the 2 kHz range with the extracted gm_cell. Two other remedies were tried and not kept: a
+  capacitor from vc2 to enb (9.3%), and holding fp and fn at vdd while en is low (7.3%, and no
+  gain on top of the keep-alive sinks).

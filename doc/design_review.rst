@@ -264,13 +264,12 @@ the bench, row or characterisation run that covers each case, or says that its p
        enable. 200 us after enable vc2 - vc1 is within 0.2% of its final value on the 20 kHz
        range at tt and ss_cold, 1.7% at tt on the 2 kHz range, and 7.9% at ss_cold on the
        2 kHz range, where the tuning loop itself is still recovering. The project row
-       enable_tuning now judges it at every corner on both ranges: 9.9% at ss_cold on the 2 kHz
-       range, 1.6% or less elsewhere (runs/enable_tuning.txt). There the replica's fp and fn start at
-       0.81 V, the shunts lift dp and dn when the loops start, and the replica's output routp
-       stays near vss from about 40 to 100 us after enable, which pulls the tuning integrator
-       down (simulated). Not mended yet.
-     - rows cm_settle and enable_tuning (enable_tuning missed, signoff/pending);
-       runs/enable_tuning.txt
+       enable_tuning now judges it at every corner on both ranges. It read 9.9% at ss_cold on
+       the 2 kHz range, because tune_amp's PMOS mirror, its gate at vdd while the replica's
+       outputs are still off, lagged the direct copy when they came up and pulled vi down
+       (simulated). Keep-alive sinks of about 17 nA on the mirror gate and on vi mend it: 3.3% at
+       ss_cold on the 2 kHz range, 0.74% or less elsewhere (extracted gm_cell).
+     - rows cm_settle and enable_tuning; runs/enable_tuning.txt
    * - R19
      - Once vbcp is fast, vbnr (about 22 to 25 pF on 0.14 uA) is the next slow line at a range
        change.

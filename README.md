@@ -76,8 +76,9 @@ Notes on the table:
   (doc/budget.rst, "Headroom at 1.62 V and -40 C"). A fourth more standing current meets the row
   and the stretch THD row, but costs the common-mode loop's phase and settling and the offset
   row (runs/headroom_attempts.txt). The row is listed in signoff/pending.
-- vc2 - vc1 is 9.9% from its final value 200 us after enable at ss_cold on the 2 kHz range and
-  settles by about 230 us (runs/enable_tuning.txt). The row is listed in signoff/pending.
+- vc2 - vc1 200 us after enable was 9.9% off at ss_cold on the 2 kHz range, because the tuning
+  integrator's mirror started from vdd. Keep-alive sinks in tune_amp bring it to 3.3%
+  (runs/enable_tuning.txt, extracted gm_cell).
 - The offset row on the 2 kHz range reads 2.76 mV. Thirty-sample estimates of one design spread
   by about 13%, and the same cell has read 2.88 and 3.13 mV with other draws
   (runs/offset_draws.txt), so the margin is thin.
