@@ -171,7 +171,7 @@ wide, narrower output cascodes (w 2 l 2) and a longer sense diode and output mir
 through to a redrawn and extracted gm_cell (attempt 7: w 6.8, lead capacitors w 35, node
 capacitors re-centred, a larger standing sink on vc2), the same change meets the stretch THD row
 at every corner (-51.4 dBc worst) at 44.2 uW. It also costs phase in the node-2 common-mode loop
-at ff_hot on the 2 kHz range, and the remedies tried so far (more integrator capacitance, or
-integrating pairs of lower transconductance) slow the common-mode and tuning settling after
-enable past their rows; the offset run of that attempt reads 4.7 mV. So the landed design keeps
-the old currents, and the margins row is listed in signoff/pending.
+at ff_hot on the 2 kHz range. A new cmfb integrator wins the phase back (attempt 8), but the
+settling after enable at tt on the 2 kHz range is short of its rows, and the added current raises
+the expected offset on the 2 kHz range from 3.18 to 3.47 mV (runs/offset_sensitivity.txt). So the
+landed design keeps the old currents, and the margins row is listed in signoff/pending.

@@ -398,9 +398,11 @@ Low side off at vcm +/-0.12 V
 - Fix: not kept. A fourth more standing current with the shunt and mirror wider, narrower output
   cascodes and a longer cmfb sense diode meet the row (attempts 5 to 7). Drawn and extracted
   (attempt 7) the change also meets the stretch THD row at every corner, but pm_cmfb falls to
-  41.7 deg at ff_hot on the 2 kHz range, the common-mode remedies slow cm_settle past 10 mV at tt
-  on the 2 kHz range, and the offset run reads 4.7 mV. The common-mode loop's integrator is to be
-  set again for the larger steered current before the change lands.
+  41.7 deg at ff_hot on the 2 kHz range. With the cmfb integrator set again (attempt 8, all its
+  capacitors on en and six output mirror units) pm_cmfb is 58.8 deg, but cm_settle (10.08 mV)
+  and enable_tuning (6.4%) miss at tt on the 2 kHz range, and the offset row reads 3.56 mV. The
+  added shunt current raises the expected offset from 3.18 to 3.47 mV, so larger quad, shunt and
+  mirror devices must come first (see "Offset row met by the seeds' draw on the 2 kHz range").
 
 
 Tuning late after enable at ss_cold on the 2 kHz range
@@ -419,3 +421,20 @@ Tuning late after enable at ss_cold on the 2 kHz range
   the 2 kHz range with the extracted gm_cell. Two other remedies were tried and not kept: a
   capacitor from vc2 to enb (9.3%), and holding fp and fn at vdd while en is low (7.3%, and no
   gain on top of the keep-alive sinks).
+
+
+Offset row met by the seeds' draw on the 2 kHz range
+----------------------------------------------------
+
+- Symptom: the offset row reads 2.76 mV on the 2 kHz range, but the same cells have read 2.88 and
+  3.13 mV with other draws, and the model reads 3.57 mV.
+- Cause, found by simulation (runs/offset_sensitivity.txt): a DC sensitivity run of the whole
+  filter against a 0 V source at every gate, times each device's kit sigma, gives an expected
+  sigma of 3.18 mV on the schematic. Quad section a carries 28% of the variance, the shunt and
+  mirror 38%, the steered sinks 10%, the follower loads and cascodes 12%. Each of the eight
+  filter cells carries an equal share, and the other blocks under 2%.
+- Fix: none landed. On the headroom candidate (attempt 7 of runs/headroom_attempts.txt, 3.35 mV
+  expected), shunt and mirror at w 13.6, quad section a at twice its area and fixed sinks that
+  follow the added shunt current reach an expected 2.66 mV on the schematic. That needs a new
+  drawing of gm_cell, larger lead capacitors and re-centred node capacitors, and was not run
+  through the offset bench.

@@ -242,9 +242,11 @@ the bench, row or characterisation run that covers each case, or says that its p
        every current source, mirror, cascode, follower and follower load of gm_cell and cmfb,
        the extracted gm_cell included, as the project row margins. The misses are a current
        budget rather than a placement of vbcp, vbcn or vcm: the low side of a cell turns off at
-       the swing. Seven attempts (runs/headroom_attempts.txt): from the fifth on the row is met,
-       and the seventh, drawn and extracted, also meets the stretch THD row at every corner, but
-       misses pm_cmfb or cm_settle and the offset row, so it is not landed.
+       the swing. Eight attempts (runs/headroom_attempts.txt): from the fifth on the row is met,
+       and the seventh and eighth, drawn and extracted, also meet the stretch THD row at every
+       corner. The eighth keeps pm_cmfb with a new cmfb integrator, but misses cm_settle and
+       enable_tuning at tt on the 2 kHz range and the offset row (expected 3.47 against 3.18 mV,
+       runs/offset_sensitivity.txt), so it is not landed.
      - project row margins at every corner (missed: -80.8 mV at ss_cold on the 2 kHz range and
        at ff_hot on the 20 kHz range, -39.1 mV at tt; signoff/pending); stretch row thd_stretch
        (missed, signoff/pending); ``make margins`` (runs/margins.txt)

@@ -74,14 +74,15 @@ Notes on the table:
   differential. There the low side of a cell runs out of current, since its standing shunt
   current is about G times 0.12 V, and its follower load and output cascode leave saturation
   (doc/budget.rst, "Headroom at 1.62 V and -40 C"). A fourth more standing current meets the row
-  and the stretch THD row, but costs the common-mode loop's phase and settling and the offset
-  row (runs/headroom_attempts.txt). The row is listed in signoff/pending.
+  and the stretch THD row, but costs the settling after enable on the 2 kHz range and the offset
+  row (runs/headroom_attempts.txt, attempts 7 and 8). The row is listed in signoff/pending.
 - vc2 - vc1 200 us after enable was 9.9% off at ss_cold on the 2 kHz range, because the tuning
   integrator's mirror started from vdd. Keep-alive sinks in tune_amp bring it to 3.3%
   (runs/enable_tuning.txt, extracted gm_cell).
-- The offset row on the 2 kHz range reads 2.76 mV. Thirty-sample estimates of one design spread
-  by about 13%, and the same cell has read 2.88 and 3.13 mV with other draws
-  (runs/offset_draws.txt), so the margin is thin.
+- The offset row on the 2 kHz range reads 2.76 mV on its 30 fixed seeds. Each device's
+  sensitivity times its kit sigma puts the expected sigma at 3.18 mV on the schematic
+  (runs/offset_sensitivity.txt), above the 3 mV limit, so the row is met by the draw of its seeds
+  and not by margin. Quad section a carries 28% of the variance, and the shunt and mirror 38%.
 - The resistor's temperature coefficient, which ngspice drops and the corners restore through
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
