@@ -71,8 +71,9 @@ and half of the noise, so it is sized as one (runs/follower_attempts.txt, attemp
   to 124 nA (runs/cell_ac.txt). On the 2 kHz range the follower carries 0.38 of its 20 kHz
   current, the shunt and mirror 0.36 and the fixed sink 0.29 (tt, runs/offset_attempts.txt).
 - What it gives (extracted cell, runs/signoff_table.md): pm_follower 67.9 deg or more at every
-  corner (63.8 deg or more at the crossings, runs/crossings.txt); noise 139.5 uV worst on the
-  20 kHz range (row 150 uV); offset sigma 2.28 and 2.76 mV (row 3 mV); peaking 0.19 dB worst
+  corner (63.8 deg or more at the crossings, runs/crossings.txt); noise 139.4 uV worst on the
+  20 kHz range (row 150 uV); offset sigma 2.37 and 3.68 mV on the fixed seeds, 3.18 mV expected on
+  the 2 kHz range (row 3 mV, missed, runs/offset_sensitivity.txt); peaking 0.19 dB worst
   (row 0.3 dB); stopband -55.3 dB worst. It costs THD: -47.1 dBc at ss_cold against the -50 dBc
   stretch row (design notes, "THD lost in the follower redesign"). The tuning headroom in a supply dip to 1.0 V and the range change
   while running, which it first cost too, are mended by the vbcp buffer and the larger vc2 hold

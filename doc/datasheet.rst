@@ -102,7 +102,7 @@ Results
 -------
 
 Every figure below is *extracted*, from the sign-off run recorded in runs/signoff_table.md
-(``.ci/run`` on commit 6654615: ``signoff run signoff/darter_quad.toml`` and ``signoff run
+(``.ci/run`` on commit 0db9ecd: ``signoff run signoff/darter_quad.toml`` and ``signoff run
 signoff/gm_cell.toml``), except the model row, which sets the *model* against the extracted
 ac bench. Corners are tt, ss_cold and ff_hot on both ranges unless a row says otherwise. The
 rows marked "listed" stand in signoff/pending with their analysis.
@@ -125,21 +125,21 @@ rows marked "listed" stand in signoff/pending with their analysis.
      - met
    * - Gain of a tone at 10 fc, from enable (typical and every corner)
      - at most -40 dB
-     - -55.0 dB
+     - -54.9 dB
      - -59.4 dB
-     - -55.0 dB (tt, 20 kHz)
+     - -54.9 dB (tt, 20 kHz)
      - met
    * - -3 dB cutoff, 20 kHz range
      - 15 to 25 kHz
-     - 19.68 kHz
+     - 19.69 kHz
      - \-
-     - 15.83 kHz (ss_cold), 23.93 kHz (ff_hot)
+     - 15.82 kHz (ss_cold), 23.97 kHz (ff_hot)
      - met
    * - -3 dB cutoff, 2 kHz range
      - 1.5 to 2.5 kHz
      - \-
-     - 1948 Hz
-     - 1621 Hz (ss_cold), 2267 Hz (ff_hot)
+     - 1949 Hz
+     - 1620 Hz (ss_cold), 2272 Hz (ff_hot)
      - met
    * - DC gain
      - -0.5 to 0.5 dB
@@ -167,19 +167,19 @@ rows marked "listed" stand in signoff/pending with their analysis.
      - missed
    * - Output noise, 10 Hz to 200 kHz, 20 kHz range
      - at most 150 uV
-     - 127.7 uV
+     - 127.6 uV
      - \-
-     - 139.5 uV (ff_hot)
+     - 139.4 uV (ff_hot)
      - met
    * - Output noise, 10 Hz to 20 kHz, 2 kHz range
      - at most 300 uV
      - \-
      - 77.2 uV
-     - 81.5 uV (ff_hot)
+     - 81.4 uV (ff_hot)
      - met
    * - Power, 1.8 V, 20 kHz range, reference current included
      - at most 60 uW
-     - 39.7 uW
+     - 39.8 uW
      - \-
      - tt only
      - met
@@ -197,69 +197,69 @@ rows marked "listed" stand in signoff/pending with their analysis.
      - met
    * - Phase margin of the tuning loop
      - at least 50 deg
-     - 75.5 deg
-     - 73.0 deg
-     - 72.9 deg (ff_hot, 2 kHz)
+     - 75.7 deg
+     - 73.2 deg
+     - 73.15 deg (ff_hot, 2 kHz)
      - met
    * - Output common mode 200 us after enable
      - at most 10 mV
-     - 0.51 mV
-     - 4.29 mV
-     - 4.29 mV (tt, 2 kHz)
+     - 0.46 mV
+     - 3.61 mV
+     - 3.61 mV (tt, 2 kHz)
      - met
    * - vc2 - vc1 200 us after enable
      - at most 5%
-     - 0.08%
-     - 1.56%
-     - 9.91% (ss_cold, 2 kHz)
-     - missed, listed
+     - 0.09%
+     - 0.74%
+     - 3.27% (ss_cold, 2 kHz)
+     - met
    * - Input-referred offset, sigma of 30 mismatch samples
      - at most 3 mV
-     - 2.28 mV
-     - 2.76 mV
+     - 2.37 mV
+     - 3.68 mV
      - tt only
-     - met
+     - missed, listed
    * - Output common mode 200 us after a range change
      - at most 10 mV
-     - 0.20 mV
-     - 0.001 mV
-     - 0.20 mV (tt, from 20 kHz)
+     - 0.026 mV
+     - 0.006 mV
+     - 0.33 mV (ff_hot, from 20 kHz)
      - met
    * - vc2 - vc1 200 us after a range change
      - at most 5%
-     - 0.025%
-     - 0.018%
-     - 0.046% (ss_cold, from 2 kHz)
+     - 0.009%
+     - 0.005%
+     - 0.035% (ff_hot, from 20 kHz)
      - met
    * - Output common mode 200 us after a supply ramp with en tied to vdd
      - at most 10 mV
-     - 0.025 mV
-     - 1.11 mV
-     - 1.11 mV (tt, 2 kHz)
+     - 0.022 mV
+     - 0.78 mV
+     - 0.78 mV (tt, 2 kHz)
      - met
    * - Output common mode 200 us after a 10 us dip to 1.0 V
      - at most 10 mV
-     - 0 mV
+     - 0.001 mV
      - 0.003 mV
      - 0.015 mV (ff_hot, 2 kHz)
      - met
    * - Lowest vc2 - vc1 through the ramp and the dip
      - at least 20 mV
-     - 67.6 mV
-     - 72.0 mV
-     - 42.8 mV (ss_cold, 20 kHz)
+     - 67.7 mV
+     - 71.8 mV
+     - 42.7 mV (ss_cold, 20 kHz)
      - met
    * - Saturation margin of every source, mirror, cascode and follower, nodes at vcm +/-0.12 V
      - at least 50 mV
      - -39.1 mV
-     - -38.8 mV
-     - -80.8 mV (ff_hot, 20 kHz; ss_cold, 2 kHz)
+     - -39.3 mV
+     - -82.0 mV (ff_hot, 20 kHz)
      - missed, listed
    * - Model cutoff against the ac bench (model)
      - at most 3%
      - 1.06%
-     - 0.19%
-     - 1.33% (ff_hot, 20 kHz)
+     - 0.18%
+     - 1.34% (ff_hot, 20 kHz)
      - met
    * - Supply rejection at 1 kHz (stretch)
      - at least 40 dB
@@ -271,12 +271,12 @@ rows marked "listed" stand in signoff/pending with their analysis.
      - at least 40 dB
      - \-
      - \-
-     - 57.9 dB (tt, 2 kHz)
+     - 59.0 dB (tt, 2 kHz)
      - met
    * - Highest gain from 10 fc to 1 MHz (stretch)
      - at most -40 dB
      - -55.3 dB
-     - -60.0 dB
+     - -59.9 dB
      - -55.3 dB (tt, 20 kHz)
      - met
    * - THD of one gm_cell, 300 mVpp differential input, 4 kHz (gm_cell alone)
@@ -340,18 +340,18 @@ the filter's own outputs. The row model_cutoff holds the model's cutoff to the a
 Model against transistors (runs/model_parameters.txt, runs/response_corners.txt,
 runs/noise_density.txt, runs/thd_sweeps.txt, runs/cutoff_temperature.txt):
 
-- Cutoff: within 0.07 to 1.33% of the ac bench at every corner on both ranges (row model_cutoff),
+- Cutoff: within 0.07 to 1.34% of the ac bench at every corner on both ranges (row model_cutoff),
   and the response within 0.21 dB of it up to twice the cutoff. On the 20 kHz range it reads up to
   1.8 dB low at ten times the cutoff, since it leaves out the cell's further poles.
 - Noise: 136.5 uV against 127.7 uV on the 20 kHz range and 79.7 against 77.3 uV on the 2 kHz
   range at tt. Each cell carries one cell's input noise density, white and flicker, read by
   .noise in the cell bench.
-- Offset: 2.36 and 3.57 mV at tt (20 and 2 kHz ranges) against the offset row's 2.28 and
-  2.76 mV (runs/signoff_table.md). The model adds 30 mismatch samples of one cell as
+- Offset: 2.36 and 3.57 mV at tt (20 and 2 kHz ranges) against the offset row's 2.37 and
+  3.68 mV (runs/signoff_table.md). The model adds 30 mismatch samples of one cell as
   independent currents into the nodes. Each 30-sample sigma spreads about 13%, and the model
-  reads 4 and 29% high. The expected sigma from each device's sensitivity and its kit sigma is
-  3.18 mV on the 2 kHz range (schematic, runs/offset_sensitivity.txt), so the model is about 12%
-  high there, and the row's 2.76 mV comes from its seeds' draw.
+  reads 0.4% high and 3% low. The expected sigma from each device's sensitivity and its kit
+  sigma is 3.18 mV on the 2 kHz range (schematic, runs/offset_sensitivity.txt), so the model is
+  about 12% high there, and the row's fixed seeds read 16% high.
 - THD: the model holds only each cell's input-side cubic term. At 300 mVpp and 4 kHz on the
   20 kHz range it reads -52.1 to -63.8 dBc where the transistors read -47.1 to -49.6 dBc, and it
   does not show the cliff above 400 mVpp (see "Signal range"). Its THD curves give the small
@@ -400,6 +400,9 @@ Not yet done
   of a cell runs out of current and its follower load and output cascode leave saturation
   (doc/budget.rst, "Headroom at 1.62 V and -40 C"; runs/headroom_attempts.txt). It is listed
   in signoff/pending.
+- The offset row misses on the 2 kHz range (3.68 mV on the fixed seeds, 3.18 mV expected,
+  runs/offset_sensitivity.txt). It needs larger quad, shunt and mirror devices, and so a new
+  drawing of gm_cell. It is listed in signoff/pending.
 - vbnr and vbf are not buffered and settle outside the 50 us bias-line budget, though the
   range-change rows hold.
 - A cutoff trim and a chopped sensor interface ahead of the filter are not part of this IP.

@@ -387,8 +387,8 @@ Full scale below 400 mVpp
 Low side off at vcm +/-0.12 V
 -----------------------------
 
-- Symptom: the margins row misses at every corner on the landed design, -80.8 mV worst (the
-  follower load xln1 at ss_cold on the 2 kHz range and at ff_hot on the 20 kHz range) and
+- Symptom: the margins row misses at every corner on the landed design, -82.0 mV worst at ff_hot
+  on the 20 kHz range and -80.9 mV at ss_cold on the 2 kHz range (the follower load xln1), and
   -39.1 mV at tt (the output cascode xmnc).
 - Cause, simulated (runs/headroom_attempts.txt, attempt 0, and doc/budget.rst): the standing
   shunt current of a cell is about G times 0.12 V, so with the nodes at vcm +/-0.12 V the low
@@ -402,7 +402,7 @@ Low side off at vcm +/-0.12 V
   capacitors on en and six output mirror units) pm_cmfb is 58.8 deg, but cm_settle (10.08 mV)
   and enable_tuning (6.4%) miss at tt on the 2 kHz range, and the offset row reads 3.56 mV. The
   added shunt current raises the expected offset from 3.18 to 3.47 mV, so larger quad, shunt and
-  mirror devices must come first (see "Offset row met by the seeds' draw on the 2 kHz range").
+  mirror devices must come first (see "Offset above the limit on the 2 kHz range").
 
 
 Tuning late after enable at ss_cold on the 2 kHz range
@@ -423,17 +423,19 @@ Tuning late after enable at ss_cold on the 2 kHz range
   gain on top of the keep-alive sinks).
 
 
-Offset row met by the seeds' draw on the 2 kHz range
-----------------------------------------------------
+Offset above the limit on the 2 kHz range
+-----------------------------------------
 
-- Symptom: the offset row reads 2.76 mV on the 2 kHz range, but the same cells have read 2.88 and
-  3.13 mV with other draws, and the model reads 3.57 mV.
+- Symptom: the offset row read 2.76 mV on the 2 kHz range, but the same cells had read 2.88 and
+  3.13 mV with other draws, and the model reads 3.57 mV. With 16 keep-alive devices added to
+  tune_amp, which carry under 2% of the variance but give the fixed seeds other draws, the row
+  reads 3.68 mV and misses.
 - Cause, found by simulation (runs/offset_sensitivity.txt): a DC sensitivity run of the whole
   filter against a 0 V source at every gate, times each device's kit sigma, gives an expected
   sigma of 3.18 mV on the schematic. Quad section a carries 28% of the variance, the shunt and
   mirror 38%, the steered sinks 10%, the follower loads and cascodes 12%. Each of the eight
   filter cells carries an equal share, and the other blocks under 2%.
-- Fix: none landed. On the headroom candidate (attempt 7 of runs/headroom_attempts.txt, 3.35 mV
+- Fix: none landed, and the row is listed in signoff/pending. On the headroom candidate (attempt 7 of runs/headroom_attempts.txt, 3.35 mV
   expected), shunt and mirror at w 13.6, quad section a at twice its area and fixed sinks that
   follow the added shunt current reach an expected 2.66 mV on the schematic. That needs a new
   drawing of gm_cell, larger lead capacitors and re-centred node capacitors, and was not run

@@ -141,8 +141,11 @@ the bench, row or characterisation run that covers each case, or says that its p
        would raise the offset (THD attempt 3 there). A later sample draw read 3.13 mV on the
        2 kHz range, so that range's shunt current was lowered from 82 to 66 nA: 2.76 mV with
        the extracted cell (runs/offset_attempts.txt, attempt 2), at the cost of 6 to 9 dB of the
-       one-cell THD on that range.
-     - row offset on both ranges; ``make offset-sweep`` (runs/offset_sweep.txt)
+       one-cell THD on that range. A DC sensitivity run later put the expected sigma on the
+       2 kHz range at 3.18 mV (runs/offset_sensitivity.txt), and once tune_amp gained devices
+       the fixed seeds read 3.68 mV, so the row misses again.
+     - row offset on both ranges (missed, signoff/pending); ``make offset-sweep``
+       (runs/offset_sweep.txt)
    * - R6
      - Range change 20 kHz to 2 kHz while running: the floating bottom plates share their charge
        with the nodes when they are grounded.
@@ -247,8 +250,8 @@ the bench, row or characterisation run that covers each case, or says that its p
        corner. The eighth keeps pm_cmfb with a new cmfb integrator, but misses cm_settle and
        enable_tuning at tt on the 2 kHz range and the offset row (expected 3.47 against 3.18 mV,
        runs/offset_sensitivity.txt), so it is not landed.
-     - project row margins at every corner (missed: -80.8 mV at ss_cold on the 2 kHz range and
-       at ff_hot on the 20 kHz range, -39.1 mV at tt; signoff/pending); stretch row thd_stretch
+     - project row margins at every corner (missed: -82.0 mV at ff_hot on the 20 kHz range and
+       -80.9 mV at ss_cold on the 2 kHz range, -39.1 mV at tt; signoff/pending); stretch row thd_stretch
        (missed, signoff/pending); ``make margins`` (runs/margins.txt)
    * - R17
      - ``make demo`` judges each range's run against the other range's cutoff row and prints two

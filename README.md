@@ -35,27 +35,27 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 | figure | limit | tt, 20 kHz | tt, 2 kHz | worst corner | status |
 |---|---|---|---|---|---|
 | gain of a tone at fc/5, from enable | -1 to 1 dB | -0.01 dB | -0.04 dB | -0.20 dB (ss_cold, 20 kHz) | met |
-| gain of a tone at 10 fc, from enable | at most -40 dB | -55.0 dB | -59.4 dB | -55.0 dB (tt, 20 kHz) | met |
-| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.68 kHz | 1948 Hz | 15.83 and 23.93 kHz, 1621 and 2267 Hz (ss_cold, ff_hot) | met |
+| gain of a tone at 10 fc, from enable | at most -40 dB | -54.9 dB | -59.4 dB | -54.9 dB (tt, 20 kHz) | met |
+| -3 dB cutoff | 15 to 25 kHz, 1.5 to 2.5 kHz | 19.69 kHz | 1949 Hz | 15.82 and 23.97 kHz, 1620 and 2272 Hz (ss_cold, ff_hot) | met |
 | DC gain | -0.5 to 0.5 dB | -0.002 dB | -0.004 dB | -0.012 dB (ff_hot, 2 kHz) | met |
 | passband peaking | at most 0.3 dB | 0.002 dB | 0 dB | 0.19 dB (ff_hot, 20 kHz) | met |
 | THD, 300 mVpp out, 4 kHz | at most -40 dBc (stretch -50) | -49.5 dBc | | -47.1 dBc (ss_cold) | met, stretch missed |
 | output noise (.noise) | 150 uV, 300 uV | 128 uV | 77 uV | 139 uV (ff_hot, 20 kHz) | met |
-| power, reference included | at most 60 uW | 39.7 uW | | tt only | met |
+| power, reference included | at most 60 uW | 39.8 uW | | tt only | met |
 | follower-loop phase margin | at least 50 deg | 72.3 deg | 69.0 deg | 67.9 deg (ff_hot, 2 kHz) | met |
-| tuning-loop phase margin | at least 50 deg | 75.5 deg | 73.0 deg | 72.9 deg (ff_hot, 2 kHz) | met |
+| tuning-loop phase margin | at least 50 deg | 75.7 deg | 73.2 deg | 73.15 deg (ff_hot, 2 kHz) | met |
 | common-mode loop phase margin | at least 50 deg | 59.9 deg | 65.9 deg | 58.9 deg (ss_cold, 20 kHz) | met |
-| output common mode 200 us after enable | at most 10 mV | 0.51 mV | 4.3 mV | 4.3 mV (tt, 2 kHz) | met |
-| vc2 - vc1 200 us after enable | at most 5% | 0.08% | 1.6% | 9.9% (ss_cold, 2 kHz) | missed (listed) |
-| input offset, sigma of 30 samples | at most 3 mV | 2.28 mV | 2.76 mV | tt only | met |
-| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.20 mV, 0.025% | 0.001 mV, 0.018% | 0.20 mV (tt, 20 to 2 kHz), 0.046% (ss_cold, 2 to 20 kHz) | met |
-| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | 0.03 mV | 1.1 mV | 1.1 mV (tt, 2 kHz) | met |
-| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.6 mV | 72.0 mV | 42.8 mV (ss_cold, 20 kHz) | met |
-| saturation margin, nodes at vcm +/-0.12 V | at least 50 mV | -39.1 mV | -38.8 mV | -80.8 mV (ff_hot, 20 kHz; ss_cold, 2 kHz) | missed (listed) |
-| model cutoff against the ac bench | at most 3% | 1.06% | 0.19% | 1.33% (ff_hot, 20 kHz) | met |
+| output common mode 200 us after enable | at most 10 mV | 0.46 mV | 3.6 mV | 3.6 mV (tt, 2 kHz) | met |
+| vc2 - vc1 200 us after enable | at most 5% | 0.09% | 0.74% | 3.3% (ss_cold, 2 kHz) | met |
+| input offset, sigma of 30 samples | at most 3 mV | 2.37 mV | 3.68 mV | tt only | missed (listed) |
+| range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.026 mV, 0.009% | 0.006 mV, 0.005% | 0.33 mV and 0.035% (ff_hot, 20 to 2 kHz) | met |
+| supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | 0.02 mV | 0.78 mV | 0.78 mV (tt, 2 kHz) | met |
+| lowest vc2 - vc1 through ramp and dip | at least 20 mV | 67.7 mV | 71.8 mV | 42.7 mV (ss_cold, 20 kHz) | met |
+| saturation margin, nodes at vcm +/-0.12 V | at least 50 mV | -39.1 mV | -39.3 mV | -82.0 mV (ff_hot, 20 kHz) | missed (listed) |
+| model cutoff against the ac bench | at most 3% | 1.06% | 0.18% | 1.34% (ff_hot, 20 kHz) | met |
 | supply rejection at 1 kHz (stretch) | at least 40 dB | 118 dB | | 118 dB (ss_cold) | met |
-| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 57.9 dB (tt, 2 kHz) | met |
-| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -60.0 dB | -55.3 dB (tt, 20 kHz) | met |
+| supply rejection at 1 kHz, on 30 mismatch samples (stretch) | at least 40 dB | | | 59.0 dB (tt, 2 kHz) | met |
+| stopband, highest gain from 10 fc to 1 MHz (stretch) | at most -40 dB | -55.3 dB | -59.9 dB | -55.3 dB (tt, 20 kHz) | met |
 | THD of one extracted gm_cell, 300 mVpp in, 4 kHz | at most -40 dBc (stretch -50) | -52.4 dBc | -43.2 dBc | -42.2 dBc (ss_cold, 2 kHz) | met, stretch missed |
 | area of the drawn gm_cell | | 20,175 um2 | | | |
 
@@ -79,10 +79,12 @@ Notes on the table:
 - vc2 - vc1 200 us after enable was 9.9% off at ss_cold on the 2 kHz range, because the tuning
   integrator's mirror started from vdd. Keep-alive sinks in tune_amp bring it to 3.3%
   (runs/enable_tuning.txt, extracted gm_cell).
-- The offset row on the 2 kHz range reads 2.76 mV on its 30 fixed seeds. Each device's
+- The offset row misses on the 2 kHz range: 3.68 mV on its 30 fixed seeds. Each device's
   sensitivity times its kit sigma puts the expected sigma at 3.18 mV on the schematic
-  (runs/offset_sensitivity.txt), above the 3 mV limit, so the row is met by the draw of its seeds
-  and not by margin. Quad section a carries 28% of the variance, and the shunt and mirror 38%.
+  (runs/offset_sensitivity.txt), above the 3 mV limit. The row read 2.76 mV until the keep-alive
+  devices in tune_amp gave the seeds other draws, so it was met by the draw and not by margin.
+  Quad section a carries 28% of the variance, and the shunt and mirror 38%. The row is listed in
+  signoff/pending.
 - The resistor's temperature coefficient, which ngspice drops and the corners restore through
   xhigh_tc, is cancelled by the tuning current of bias_gen: a PTAT core over a res_xhigh_po mixed
   with copies of ibias. The cutoff then holds inside its window at every corner and at the
