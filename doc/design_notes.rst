@@ -439,4 +439,6 @@ Offset above the limit on the 2 kHz range
   expected), shunt and mirror at w 13.6, quad section a at twice its area and fixed sinks that
   follow the added shunt current reach an expected 2.66 mV on the schematic. That needs a new
   drawing of gm_cell, larger lead capacitors and re-centred node capacitors, and was not run
-  through the offset bench.
+  through the offset bench. On the landed currents, shunt and mirror at w 6.8 give 2.97 mV and
+  at w 13.6 2.81 mV expected (schematic), where quad section a then carries a third of the
+  variance, so the quad must grow too.

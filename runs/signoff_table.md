@@ -1,4 +1,4 @@
-Written by `.ci/run` in a clean clone of commit 0db9ecd on 2026-12-25, with ../shared beside it and an empty HOME. It exited 2 after 43.6 min on 8 cores, with no other simulation on the machine. `signoff run signoff/darter_quad.toml` ended SIGNOFF FAIL (2568 s): the offset row read 3.68 mV on the 2 kHz range and was not yet listed in signoff/pending. Sixteen keep-alive devices added to tune_amp had given the 30 fixed seeds other draws, and the design's expected sigma there is 3.18 mV (runs/offset_sensitivity.txt), so the row, met before at 2.76 mV, now misses and is listed. The margins row misses and is listed, and the stretch row thd_stretch misses. Both planted faults were caught. `signoff run signoff/gm_cell.toml` ended SIGNOFF PASS (its stretch row cell_thd_stretch misses), and the unit tests gave 170 passed. Extracted gm_cell (capacitance only) in all nine places and the replica, the other blocks from their schematics. Copied from build/signoff/darter_quad/spec/table.md and build/signoff/gm_cell/spec/table.md, where 'on the schematic' means that the other blocks have no layout.
+Written by `.ci/run` in a clean clone of commit 0db9ecd on 2026-12-25, with ../shared beside it and an empty HOME. It exited 2 after 43.6 min on 8 cores, with no other simulation on the machine. `signoff run signoff/darter_quad.toml` ended SIGNOFF FAIL (2568 s): the offset row read 3.68 mV on the 2 kHz range and was not yet listed in signoff/pending. Sixteen keep-alive devices added to tune_amp had given the 30 fixed seeds other draws, and the design's expected sigma there is 3.18 mV (runs/offset_sensitivity.txt), so the row, met before at 2.76 mV, now misses and is listed. The margins row misses and is listed, and the stretch row thd_stretch misses. Both planted faults were caught. `signoff run signoff/gm_cell.toml` ended SIGNOFF PASS (its stretch row cell_thd_stretch misses), and the unit tests gave 170 passed. The run of commit 5e89f55, which lists the offset row in signoff/pending and changes no circuit, exited 0 after 46.2 min with the same values to the last digit (build/signoff/darter_quad/spec/values.csv and build/signoff/gm_cell/spec/values.csv compared whole), and `signoff run signoff/darter_quad.toml` ended SIGNOFF OPEN. Extracted gm_cell (capacitance only) in all nine places and the replica, the other blocks from their schematics. Copied from build/signoff/darter_quad/spec/table.md and build/signoff/gm_cell/spec/table.md, where 'on the schematic' means that the other blocks have no layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
