@@ -349,7 +349,7 @@ runs/noise_density.txt, runs/thd_sweeps.txt, runs/cutoff_temperature.txt):
 - Offset: 2.36 and 3.57 mV at tt (20 and 2 kHz ranges) against the offset row's 2.37 and
   3.68 mV (runs/signoff_table.md). The model adds 30 mismatch samples of one cell as
   independent currents into the nodes. Each 30-sample sigma spreads about 13%, and the model
-  reads 0.4% high and 3% low. The expected sigma from each device's sensitivity and its kit
+  reads 0.4% and 3% low. The expected sigma from each device's sensitivity and its kit
   sigma is 3.18 mV on the 2 kHz range (schematic, runs/offset_sensitivity.txt), so the model is
   about 12% high there, and the row's fixed seeds read 16% high.
 - THD: the model holds only each cell's input-side cubic term. At 300 mVpp and 4 kHz on the

@@ -435,8 +435,8 @@ Offset above the limit on the 2 kHz range
   sigma of 3.18 mV on the schematic. Quad section a carries 28% of the variance, the shunt and
   mirror 38%, the steered sinks 10%, the follower loads and cascodes 12%. Each of the eight
   filter cells carries an equal share, and the other blocks under 2%.
-- Fix: none landed, and the row is listed in signoff/pending. On the headroom candidate (attempt 7 of runs/headroom_attempts.txt, 3.35 mV
-  expected), shunt and mirror at w 13.6, quad section a at twice its area and fixed sinks that
+- Fix: none landed, and the row is listed in signoff/pending. On the headroom candidate
+  (attempt 7 of runs/headroom_attempts.txt, 3.35 mV expected), shunt and mirror at w 13.6, quad section a at twice its area and fixed sinks that
   follow the added shunt current reach an expected 2.66 mV on the schematic. That needs a new
   drawing of gm_cell, larger lead capacitors and re-centred node capacitors, and was not run
   through the offset bench. On the landed currents, shunt and mirror at w 6.8 give 2.97 mV and
