@@ -7,6 +7,8 @@ Three terms move it over corners: the passives (G follows the resistor's sheet a
 the shaped tuning current of bias_gen; C follows the MIM and gate capacitance), the residue of the
 resistor's temperature coefficient, and the cell term, which is everything by which the cell's
 transconductance at the cutoff differs from its DC value, together with the extracted wiring.
+The budget holds for ibias at 1 uA, as every bench runs it; an error in ibias moves the cutoff
+too (datasheet, operating conditions) and is not one of the terms here.
 
 Sources: G and the cell's transconductance at fc from runs/cell_ac.txt, C1 from
 runs/node_tally.txt (both schematic gm_cell, ``make cell-ac node-tally``); fc from the ac bench

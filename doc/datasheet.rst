@@ -61,7 +61,8 @@ outp, outn  output     differential signal, common mode at vcm; drives at most 1
                        the node of a Gm-C ladder, whose source impedance at DC is 1/G of the
                        termination cell (0.64 Mohm on the 20 kHz range, 1.6 Mohm on the
                        2 kHz range, tt, from G in doc/budget.rst)
-ibias       input      1 uA reference current into the pin, sunk by the block
+ibias       input      1 uA reference current into the pin, sunk by the block; its error moves
+                       the cutoff (Operating conditions)
 en          input      high (vdd) runs the filter; low turns every branch off and pulls the
                        nodes to vss
 rsel        input      high (vdd) selects the 20 kHz range, low (vss) the 2 kHz range; may
@@ -73,8 +74,12 @@ Operating conditions
 --------------------
 
 - Supply 1.62 to 1.98 V, temperature -40 to 85 C.
-- ibias 1 uA. The cutoff follows the on-chip res_xhigh_po reference, not ibias; ibias sets the
-  currents, and the tuning current's temperature shaping assumes that it is flat.
+- ibias 1 uA. The cutoff moves with ibias as well as with the on-chip res_xhigh_po reference,
+  because most of the tuning current of bias_gen is a copy of ibias (46 of 78 nA at typical, the
+  rest PTAT; cells/bias_gen.spice). The cutoff windows hold with ibias at 1 uA, where every
+  bench of the project holds it; no bench of the project steps ibias. A run outside them with
+  ibias 20% high put the 20 kHz range's cutoff above its window at ff_hot, so that fails. ibias
+  also sets the currents, and the tuning current's temperature shaping assumes that it is flat.
 - Load 1 pF per side at outp and outn. The benches drive inp and inn from ideal sources at vcm.
 
 Signal range
@@ -207,7 +212,7 @@ rows marked "listed" stand in signoff/pending with their analysis.
      - 3.61 mV
      - 3.61 mV (tt, 2 kHz)
      - met
-   * - vc2 - vc1 200 us after enable
+   * - vc2 - vc1 200 us after enable from discharged nodes
      - at most 5%
      - 0.09%
      - 0.74%
@@ -299,10 +304,16 @@ Start-up and range change
   start-up source of each cmfb charges its node (at least 2 uA per side while the node is more
   than about 100 mV below vcm), the tuning loop brings vc2 - vc1 up from its start-up clamp,
   and a unity-gain buffer in bias_gen drives vbcp, the gate line of every follower load and
-  cascode. The output common mode is within 10 mV of its final value 200 us after enable at
-  every corner (row cm_settle). vc2 - vc1 is within 3.3% of its final value 200 us after
+  cascode. The start-up bench enables from discharged nodes, the en-low operating point. From
+  there the output common mode is within 10 mV of its final value 200 us after enable at
+  every corner (row cm_settle), and vc2 - vc1 is within 3.3% of its final value 200 us after
   enable at every corner, the most at ss_cold on the 2 kHz range (row enable_tuning, extracted
   gm_cell, runs/enable_tuning.txt attempt 3).
+- Enable after the filter has run: en taken low, even for milliseconds, does not bring the
+  cells' follower and drain nodes back to where the en-low operating point puts them. In runs
+  outside the project's benches, an enable after a run left vc2 - vc1 more than 5% from its
+  final value 200 us after en returned at ss_cold on the 2 kHz range, so that fails; it came
+  within 5% shortly after. No bench of the project enables after a run.
 - Supply ramp with en tied to vdd, and a 10 us dip to 1.0 V: the start-up clamp in tune_amp keeps
   vc2 - vc1 positive, and the common mode settles within 10 mV by 200 us (rows supply_ramp_cm,
   supply_dip_cm, supply_tuning).

@@ -292,3 +292,9 @@ the bench, row or characterisation run that covers each case, or says that its p
        swing on the schematic, and with lead capacitors of w 35 the follower loop keeps 69.9 deg and the peaking
        0.25 dB on the extracted cell (attempt 7). Not landed, with the rest of attempt 7.
      - ``make margins`` (runs/margins.txt); project row margins; runs/headroom_attempts.txt
+   * - R21
+     - The cutoff moves with ibias; an enable after a run leaves vc2 - vc1 over 5% off at
+       200 us (ss_cold, 2 kHz).
+     - medium
+     - The datasheet states both.
+     - none: benches hold ibias at 1 uA and enable from discharged nodes

@@ -46,7 +46,7 @@ signoff/gm_cell.toml` (extracted cell) and `make xi` (runs/xi.txt, schematic cel
 | tuning-loop phase margin | at least 50 deg | 75.7 deg | 73.2 deg | 73.15 deg (ff_hot, 2 kHz) | met |
 | common-mode loop phase margin | at least 50 deg | 59.9 deg | 65.9 deg | 58.9 deg (ss_cold, 20 kHz) | met |
 | output common mode 200 us after enable | at most 10 mV | 0.46 mV | 3.6 mV | 3.6 mV (tt, 2 kHz) | met |
-| vc2 - vc1 200 us after enable | at most 5% | 0.09% | 0.74% | 3.3% (ss_cold, 2 kHz) | met |
+| vc2 - vc1 200 us after enable from discharged nodes | at most 5% | 0.09% | 0.74% | 3.3% (ss_cold, 2 kHz) | met |
 | input offset, sigma of 30 samples | at most 3 mV | 2.37 mV | 3.68 mV | tt only | missed (listed) |
 | range change while running, common mode and vc2 - vc1 at 200 us | 10 mV, 5% | 0.026 mV, 0.009% | 0.006 mV, 0.005% | 0.33 mV and 0.035% (ff_hot, 20 to 2 kHz) | met |
 | supply ramp and 10 us dip to 1.0 V, common mode at 200 us | at most 10 mV | 0.02 mV | 0.78 mV | 0.78 mV (tt, 2 kHz) | met |
@@ -78,7 +78,9 @@ Notes on the table:
   row (runs/headroom_attempts.txt, attempts 7 and 8). The row is listed in signoff/pending.
 - vc2 - vc1 200 us after enable was 9.9% off at ss_cold on the 2 kHz range, because the tuning
   integrator's mirror started from vdd. Keep-alive sinks in tune_amp bring it to 3.3%
-  (runs/enable_tuning.txt, extracted gm_cell).
+  (runs/enable_tuning.txt, extracted gm_cell). That holds for an enable from discharged nodes,
+  where the start-up bench begins; an enable after the filter has run misses 5% at 200 us at
+  ss_cold on the 2 kHz range (datasheet, start-up and range change).
 - The offset row misses on the 2 kHz range: 3.68 mV on its 30 fixed seeds. Each device's
   sensitivity times its kit sigma puts the expected sigma at 3.18 mV on the schematic
   (runs/offset_sensitivity.txt), above the 3 mV limit. The row read 2.76 mV until the keep-alive
@@ -110,7 +112,7 @@ Notes on the table:
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | inp, inn | input | differential signal, common mode at vcm |
 | outp, outn | output | differential signal, common mode at vcm, 1 pF per side (next stage gates) |
-| ibias | input | 1 uA reference current, sunk by the block |
+| ibias | input | 1 uA reference current, sunk by the block; its error moves the cutoff (datasheet, operating conditions) |
 | en | input | high runs the filter; low turns every branch off and pulls the nodes to vss |
 | rsel | input | high selects 20 kHz, low selects 2 kHz |
 | vcm | output | common-mode reference for the stages around the filter, gate loads only |
