@@ -77,9 +77,9 @@ Operating conditions
 - ibias 1 uA. The cutoff moves with ibias as well as with the on-chip res_xhigh_po reference,
   because most of the tuning current of bias_gen is a copy of ibias (46 of 78 nA at typical, the
   rest PTAT; cells/bias_gen.spice). The cutoff windows hold with ibias at 1 uA, where every
-  bench of the project holds it; no bench of the project steps ibias. A run outside them with
-  ibias 20% high put the 20 kHz range's cutoff above its window at ff_hot, so that fails. ibias
-  also sets the currents, and the tuning current's temperature shaping assumes that it is flat.
+  bench of the project holds it. A run outside them with ibias 20% high put the 20 kHz range's
+  cutoff above its window at ff_hot, so that fails. ibias also sets the currents, and the tuning
+  current's temperature shaping assumes that it is flat.
 - Load 1 pF per side at outp and outn. The benches drive inp and inn from ideal sources at vcm.
 
 Signal range

@@ -79,8 +79,8 @@ Notes on the table:
 - vc2 - vc1 200 us after enable was 9.9% off at ss_cold on the 2 kHz range, because the tuning
   integrator's mirror started from vdd. Keep-alive sinks in tune_amp bring it to 3.3%
   (runs/enable_tuning.txt, extracted gm_cell). That holds for an enable from discharged nodes,
-  where the start-up bench begins; an enable after the filter has run misses 5% at 200 us at
-  ss_cold on the 2 kHz range (datasheet, start-up and range change).
+  where the start-up bench begins, and not after the filter has run (datasheet, start-up and
+  range change).
 - The offset row misses on the 2 kHz range: 3.68 mV on its 30 fixed seeds. Each device's
   sensitivity times its kit sigma puts the expected sigma at 3.18 mV on the schematic
   (runs/offset_sensitivity.txt), above the 3 mV limit. The row read 2.76 mV until the keep-alive
