@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps build test unit signoff demo characterise xi cell-ac margins switch offset-sweep node-tally layout layout-png model-parameters clean
+.PHONY: all deps build test unit signoff demo characterise xi cell-ac margins switch offset-sweep node-tally layout layout-png model-parameters op-hints clean
 
 all: build
 
@@ -45,6 +45,11 @@ model-parameters: deps layout
 	$(SIM) model --corner tt,ss_cold,ff_hot --at rsel=0,1 -j 3 --out build/model > build/model.log 2>&1; \
 	  code=$$?; cat build/model.log >> runs/model_parameters.txt; echo "# exit $$code" >> runs/model_parameters.txt; \
 	  cat build/model.log; exit $$code
+
+# Operating-point hints of the benches (benches/op_hints.spice), from the whole filter at the
+# three locked corners on both ranges; renew them after a change to a cell
+op-hints: deps layout
+	$(PYTHON) tools/op_hints.py
 
 characterise: xi cell-ac margins switch offset-sweep node-tally
 

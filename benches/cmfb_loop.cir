@@ -18,6 +18,7 @@ vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 vin vdiff 0 dc 0
 
-* Hints for the operating point: the tuning loop and the common-mode loops have no other anchor.
-.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+* Hints for the operating point at every named node of the filter, from tools/op_hints.py; the
+* tuning loop and the common-mode loops have no other anchor (runs/op_hints.txt).
+.include op_hints.spice
 .end

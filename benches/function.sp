@@ -21,9 +21,15 @@ boss oss 0 v={(v(outp) - v(outn))*sin(2*pi*fstop*time)}
 bosc osc 0 v={(v(outp) - v(outn))*cos(2*pi*fstop*time)}
 
 * One femtofarad on every node, as in the other benches that start from enable: at ff_hot their
-* time steps crowd at the enable edge, and without it this run passed 28 minutes.
-.option cshunt=1f
-.tran {0.02/fstop} {tend + 2/fstop} 0 {0.04/fstop}
+* time steps crowd at the enable edge, and without it this run passed 28 minutes. The edge kicks
+* the midpoints of each cmfb's hold stack, and at ff_hot the steps after it shrink to tenths of a
+* nanosecond at some 27 Newton iterations each. Gear integration takes that stretch in fewer
+* steps: the ff_hot run on the 2 kHz range took 37.5 minutes alone at a largest step of 0.04/fstop,
+* where the trapezoidal rule had not finished after 50. Gear damps a tone it takes in few steps,
+* so the largest step is 0.02/fstop, where the stopband gain at tt on the 20 kHz range is within
+* 0.11 dB of the trapezoidal rule's at the same step (runs/enable_edge.txt).
+.option cshunt=1f method=gear
+.tran {0.02/fstop} {tend + 2/fstop} 0 {0.02/fstop}
 .save v(ops) v(opc) v(oss) v(osc)
 .csparam tsettle={tsettle}
 .csparam tend={tend}

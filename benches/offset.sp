@@ -6,13 +6,10 @@ vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 vin vdiff 0 dc 0
 
-* Typed hints put every sample on the working state at once.
-.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+* Hints for the operating point at every named node of the filter, from tools/op_hints.py; the
+* tuning loop and the common-mode loops have no other anchor (runs/op_hints.txt).
+.include op_hints.spice
 
-* The operating point starts from gmin stepping: on one 2 kHz sample the first plain Newton step
-* drove a res_xhigh_po body source out of range, which voids the run, and gmin stepping then
-* reached the same state.
-.option noopiter
 .dc vin -10m 10m 10m
 .save v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vc1) v(xdut.vc2) v(vcm)
 

@@ -8,7 +8,9 @@ vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 vin vdiff 0 sin(0 {amplitude} {ftone})
 
-.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+* Hints for the operating point at every named node of the filter, from tools/op_hints.py; the
+* tuning loop and the common-mode loops have no other anchor (runs/op_hints.txt).
+.include op_hints.spice
 
 * HARMONICS BY SYNCHRONOUS DETECTION
 bs1 s1 0 v={(v(outp) - v(outn))*sin(1*2*pi*ftone*time)}

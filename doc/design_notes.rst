@@ -261,9 +261,11 @@ A res_xhigh_po body source out of range
   tune_amp, which voids the run, and then went on to a figure.
 - Cause: ngspice's first plain Newton step from the nodeset threw the resistor's terminal
   voltages far out; gmin stepping, which followed, found the working state.
-- Fix: both decks set ``.option noopiter``, so the operating point starts from gmin stepping. The
-  same sample then runs without the error and gives the same figures (5.10 mV of offset, 63.1 dB
-  of rejection), run by hand in signoff's start-up file.
+- Fix: both decks set ``.option noopiter``, so the operating point started from gmin stepping. The
+  same sample then ran without the error and gave the same figures (5.10 mV of offset, 63.1 dB
+  of rejection), run by hand in signoff's start-up file. Since the hints of the entry "Operating
+  points by gmin stepping" below, the decks start from plain Newton again; every sample of both benches, seed 25 among
+  them, runs without the error (runs/op_hints.txt).
 
 Slow start-up runs at ff_hot
 ----------------------------
@@ -284,6 +286,18 @@ Slow start-up runs at ff_hot
   in a CI run, so it sets the same option, and the three benches that start from enable get
   45 minutes a run in signoff/darter_quad.toml. In the next CI run, on a machine loaded by the
   sign-off's own eight runs, that function run took 1697 s and the start-up run 1297 s.
+  On a machine about 2.8 times slower, the CI run of e272766 stopped both ff_hot function runs
+  at their 45 minutes, and the start-up run on the 20 kHz range took 2559 s (runs/enable_edge.txt).
+  Between 20.6 and 21.2 us a1 of each stack relaxes from 1.6 to 0.15 V in steps of about
+  0.24 ns at some 27 Newton iterations each; 100 fF on each midpoint, in a diagnostic copy,
+  cut a run to 40 us from 1657 to 369 s, and 3 to 30 fF did not. The function bench now
+  integrates with gear, which took its ff_hot run on the 2 kHz range in 37.5 minutes alone
+  where the trapezoidal rule had not finished in 50. Gear reads the stopband tone 0.4 to 0.5 dB
+  low at the bench's largest step of 0.04/fstop, so the step is now 0.02/fstop, where the
+  stopband gain at tt on the 20 kHz range is within 0.11 dB of the trapezoidal rule's (-54.89
+  against -54.78 dB at the same step). The start-up and range-change
+  benches keep the trapezoidal rule, on which their figures of tenths of a millivolt were
+  recorded, and the three benches get 75 minutes a run.
 
 Tuning drained in a supply dip after the follower redesign
 ----------------------------------------------------------
@@ -442,3 +456,31 @@ Offset above the limit on the 2 kHz range
   through the offset bench. On the landed currents, shunt and mirror at w 6.8 give 2.97 mV and
   at w 13.6 2.81 mV expected (schematic), where quad section a then carries a third of the
   variance, so the quad must grow too.
+
+
+Operating points by gmin stepping
+---------------------------------
+
+- Symptom: on an 8-core machine about 2.8 times slower than the one before, the whole sign-off
+  took 7112 s and CI passed its 7200 s. Most of the CPU time went to operating points with en
+  high: a mismatch sample of the offset bench took 280 s for its three DC points, and the 60
+  samples 16,700 CPU-seconds.
+- Cause, found by simulation (runs/op_hints.txt): from the eight typed hints (vc1, vc2 and the
+  node sides) plain Newton fails, and dynamic gmin stepping then crawls from 5.6e-7 to 4.8e-9 S
+  in steps of under 1%, about 4,600 iterations for one point. Source stepping and a transient
+  operating point take as long.
+- Fix: benches/op_hints.spice, written by tools/op_hints.py (``make op-hints``), holds a hint for
+  every named node of the filter at each locked corner on both ranges, from one gmin-stepping
+  point each on the extracted gm_cell. The benches that start with en high include it and start
+  from plain Newton, which then takes 7 to 27 iterations; the model bench gives its cell and
+  capacitor copies the hints of the filter's own instances. The figures of the offset, psrr,
+  ac, noise, thd, loop and model benches equal those of the CI run before, but for the model's
+  cubic term (0.0858 against 0.0851 per V squared at tt on the 20 kHz range), a fit whose DC
+  sweep now ends on another solution within the solver's tolerance. The file must be renewed
+  after a change to a cell: where plain Newton fails from stale hints, ngspice goes on to gmin
+  stepping as before, and the offset bench still prints no offset for a sample off its working
+  state. A hint on a node that the netlist no longer holds stops ngspice with ".nodeset syntax
+  error" (a plain number there gives only a warning, a hint written as an expression stops the
+  run). The planted fault of the single input cell therefore keeps the second instance and puts
+  both its inputs on inp, which halves the input transconductance as removing it did (-6.02 dB
+  at tt on the 20 kHz range, run by hand on a patched copy).

@@ -89,9 +89,9 @@ the bench, row or characterisation run that covers each case, or says that its p
      - The offset row is 60 whole-filter samples, and an operating point can land with
        vc2 < vc1.
      - medium
-     - Samples start from an operating point with typed node hints and from gmin stepping
-       (``.option noopiter``, after one sample's first Newton step voided its run), and a
-       sample off its working state prints no offset.
+     - Samples start from hints at every named node, generated from the operating points at
+       the locked corners (benches/op_hints.spice), and a sample off its working state prints
+       no offset.
      - offset bench; the wall time of every signoff run is printed in CI
    * - R1
      - A pole in every cell's follower loop makes the 20 kHz response peak while the gain,

@@ -72,6 +72,30 @@ def spice_number(text):
 
 # DECKS
 
+def hints(root, copies):
+    """The filter's operating-point hints (benches/op_hints.spice), with the hints of the filter's
+    own instance repeated for each copy of a block, as {copy: instance} names it, in every block
+    of the file."""
+    path = root / "benches" / "op_hints.spice"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines, found = [], dict.fromkeys(copies, 0)
+    for line in path.read_text().splitlines():
+        lines.append(line)
+        match = re.fullmatch(r"\.nodeset v\(xdut\.([^.()]+)\.([^()]+)\)=(.+)", line.strip())
+        if not match:
+            continue
+        instance, net, value = match.groups()
+        for copy, source in copies.items():
+            if source == instance:
+                lines.append(f".nodeset v({copy}.{net})={value}")
+                found[copy] += 1
+    missing = [copy for copy, count in found.items() if not count]
+    if missing:
+        raise BenchError(f"{path.name} holds no hint for the instance of {', '.join(missing)}")
+    return "\n".join(lines)
+
+
 def fixture(root):
     text = (root / "benches" / "fixture.spice").read_text()
     return text.replace(".include ../cells/", f".include {root}/cells/")
@@ -110,7 +134,7 @@ ecp cp_t cin cc 0 0.5
 ecn cn_t cin cc 0 -0.5
 {node_caps}
 
-.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+{hints}
 
 .control
 set num_threads=1
@@ -162,7 +186,7 @@ ecmi cin 0 vcm 0 1
 * read through its holding source.
 {cells}
 
-.nodeset v(xdut.vc2)=0.21 v(xdut.vc1)=0.01 v(xdut.n1p)=1.0 v(xdut.n1n)=1.0 v(xdut.n2p)=1.0 v(xdut.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+{hints}
 
 .control
 set num_threads=1
@@ -348,8 +372,15 @@ def main():
                           f"xdut.enb cmfb"
                           for index, (name, body) in enumerate(sorted(node_caps.items()), 1))
     cap_currents = " ".join(f"i(vcp{index})" for index in range(1, 4))
+    # Each copy starts from the hints of the filter's block that sits in the same bias: the cell
+    # under test from the first input cell, the node capacitors and their cmfb from the filter's own.
+    copies = {"xcell": "xin1"}
+    for index, (name, _) in enumerate(sorted(node_caps.items()), 1):
+        copies[f"x{name}m"] = name
+        copies[f"xcm{index}m"] = f"xcm{index}"
     deck = CELL_DECK.format(header=header, netlist=netlist, fixture=fixture(root), fc=fc,
-                            dir=directory, node_caps=cap_lines, cap_currents=cap_currents)
+                            dir=directory, node_caps=cap_lines, cap_currents=cap_currents,
+                            hints=hints(root, copies))
     run_ngspice(deck, directory, "model_cell")
 
     cells = "\n".join(f"vholdp{index} cin outp{index} dc 0\nvholdn{index} cin outn{index} dc 0\n"
@@ -358,7 +389,8 @@ def main():
                       for index in range(OFFSET_CELLS))
     currents = " ".join(f"i(vholdp{index}) i(vholdn{index})" for index in range(OFFSET_CELLS))
     deck = OFFSET_DECK.format(header=mismatch_header(header, directory), netlist=netlist,
-                              fixture=fixture(root), dir=directory, cells=cells, currents=currents)
+                              fixture=fixture(root), dir=directory, cells=cells, currents=currents,
+                              hints=hints(root, {f"xcell{index}": "xin1" for index in range(OFFSET_CELLS)}))
     run_ngspice(deck, directory, "model_offset")
     parameters, cell_figures = extract(directory, fc, wires, outputs, inputs)
     model_cutoff = cutoff_hz(parameters)
@@ -372,6 +404,7 @@ def main():
     ac_text = re.sub(r"^\.param rsel=.*$", "", ac_text, flags=re.M)
     ac_text = ac_text.replace(".include fixture.spice",
                               f".include {header}\n.include {netlist}\n{fixture(root)}")
+    ac_text = ac_text.replace(".include op_hints.spice", f".include {root}/benches/op_hints.spice")
     ac_dir = directory / "ac"
     ac_dir.mkdir(exist_ok=True)
     log = run_ngspice(ac_text, ac_dir, "ac")

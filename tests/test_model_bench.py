@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.bench import (OFFSET_CELLS, BenchError, mismatch_header, noise_density, offset_sigma, pole_and_zero,
+from model.bench import (OFFSET_CELLS, BenchError, hints, mismatch_header, noise_density, offset_sigma, pole_and_zero,
                          read_columns, read_top, spice_number, transconductance_and_cubic)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +27,21 @@ def test_node_pins_of_the_filter():
     assert outputs == {1: 4, 2: 2, 3: 2}
     assert inputs == {1: 2, 2: 2, 3: 2}
     assert wires[1] == pytest.approx(60e-15) and wires[3] == pytest.approx(40e-15)
+
+
+def test_copies_of_a_block_take_the_hints_of_the_filter_instance():
+    text = hints(ROOT, {"xcell3": "xin1", "xcm2m": "xcm2"})
+    source = (ROOT / "benches" / "op_hints.spice").read_text()
+    lines = text.splitlines()
+    # every line of the file stays, in its order, so each copy's hints sit in every block
+    assert [line for line in lines if not line.startswith((".nodeset v(xcell3.", ".nodeset v(xcm2m."))] \
+        == source.splitlines()
+    for copy, instance in (("xcell3", "xin1"), ("xcm2m", "xcm2")):
+        copied = [line for line in lines if line.startswith(f".nodeset v({copy}.")]
+        assert copied and len(copied) == source.count(f".nodeset v(xdut.{instance}.")
+        assert all(line.replace(f"v({copy}.", f"v(xdut.{instance}.") in source for line in copied)
+    with pytest.raises(BenchError):
+        hints(ROOT, {"xcell": "no_such_block"})
 
 
 # PARAMETER FITS

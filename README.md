@@ -141,6 +141,11 @@ on every configuration in `signoff/`):
 characterisation runs are make targets that write to `runs/`: `make characterise` runs the xi,
 saturation-margin, switch, cell-offset and node-tally runs.
 
+The benches that start with en high take their operating point from benches/op_hints.spice, a
+generated hint for every named node of the filter at each locked corner on both ranges. After a
+change to a cell, `make op-hints` renews it (tools/op_hints.py, six operating points on the
+extracted gm_cell, runs/op_hints.txt).
+
 The model of the filter (model/, numpy and scipy) takes its parameters from one extracted
 gm_cell and the node capacitors simulated in the filter's own bias at each corner, by the model
 bench of the sign-off run. The long sweeps run outside CI and write a record to `runs/` and a
@@ -161,12 +166,12 @@ The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst).
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; tuning and darter_quad hold instances only |
-| benches/ | ngspice decks, one per bench of the sign-off configuration, the loop probe and the saturation-margin bench |
+| benches/ | ngspice decks, one per bench of the sign-off configuration, the loop probe, the saturation-margin bench and the generated operating-point hints |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | characterise/ | decks and configuration of the characterisation runs |
 | runs/ | recorded characterisation and sign-off figures, each with the command that made it |
 | doc/ | design review table, design notes, cutoff and follower-loop budget (budget.rst), plots |
 | layout/ | the klayout.db script that draws gm_cell, and the script of its picture |
 | model/ | the numpy and scipy model of the filter and its bench |
-| tools/ | the plotting and sweep scripts behind the make targets |
+| tools/ | the plotting and sweep scripts and the hint generator behind the make targets |
 | tests/ | unit tests of the loop probe, the model and the sweep tools, their test decks and the planted faults |
