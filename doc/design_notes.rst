@@ -263,9 +263,10 @@ A res_xhigh_po body source out of range
   voltages far out; gmin stepping, which followed, found the working state.
 - Fix: both decks set ``.option noopiter``, so the operating point started from gmin stepping. The
   same sample then ran without the error and gave the same figures (5.10 mV of offset, 63.1 dB
-  of rejection), run by hand in signoff's start-up file. Since the hints of the entry "Operating
-  points by gmin stepping" below, the decks start from plain Newton again; every sample of both benches, seed 25 among
-  them, runs without the error (runs/op_hints.txt).
+  of rejection), run by hand in signoff's start-up file. Since the hints of the entry
+  "Operating points by gmin stepping" below, the decks start from plain Newton again; every
+  sample of both benches, seed 25 among them, runs without the error (runs/op_hints.txt,
+  extracted gm_cell).
 
 Slow start-up runs at ff_hot
 ----------------------------
@@ -290,14 +291,17 @@ Slow start-up runs at ff_hot
   at their 45 minutes, and the start-up run on the 20 kHz range took 2559 s (runs/enable_edge.txt).
   Between 20.6 and 21.2 us a1 of each stack relaxes from 1.6 to 0.15 V in steps of about
   0.24 ns at some 27 Newton iterations each; 100 fF on each midpoint, in a diagnostic copy,
-  cut a run to 40 us from 1657 to 369 s, and 3 to 30 fF did not. The function bench now
+  cut a run to 40 us from 1657 to 369 s, and with 3 to 30 fF the runs had not finished after
+  16 minutes (extracted gm_cell in every run). The function bench now
   integrates with gear, which took its ff_hot run on the 2 kHz range in 37.5 minutes alone
   where the trapezoidal rule had not finished in 50. Gear reads the stopband tone 0.4 to 0.5 dB
   low at the bench's largest step of 0.04/fstop, so the step is now 0.02/fstop, where the
   stopband gain at tt on the 20 kHz range is within 0.11 dB of the trapezoidal rule's (-54.89
   against -54.78 dB at the same step). The start-up and range-change
   benches keep the trapezoidal rule, on which their figures of tenths of a millivolt were
-  recorded, and the three benches get 75 minutes a run.
+  recorded, and the three benches get 75 minutes a run. In the CI run of afa748f on that
+  machine the gear function runs at ff_hot took 1292 s (2 kHz range) and 3575 s (20 kHz range),
+  the longest run of the sign-off, and CI took 61.5 min.
 
 Tuning drained in a supply dip after the follower redesign
 ----------------------------------------------------------
@@ -474,7 +478,8 @@ Operating points by gmin stepping
   point each on the extracted gm_cell. The benches that start with en high include it and start
   from plain Newton, which then takes 7 to 27 iterations; the model bench gives its cell and
   capacitor copies the hints of the filter's own instances. The figures of the offset, psrr,
-  ac, noise, thd, loop and model benches equal those of the CI run before, but for the model's
+  ac, noise, thd, loop and model benches (extracted gm_cell) equal those of the CI run of
+  e272766 to the fourth digit in the CI run of afa748f, but for the model's
   cubic term (0.0858 against 0.0851 per V squared at tt on the 20 kHz range), a fit whose DC
   sweep now ends on another solution within the solver's tolerance. The file must be renewed
   after a change to a cell: where plain Newton fails from stale hints, ngspice goes on to gmin
@@ -483,4 +488,4 @@ Operating points by gmin stepping
   error" (a plain number there gives only a warning, a hint written as an expression stops the
   run). The planted fault of the single input cell therefore keeps the second instance and puts
   both its inputs on inp, which halves the input transconductance as removing it did (-6.02 dB
-  at tt on the 20 kHz range, run by hand on a patched copy).
+  at tt on the 20 kHz range, extracted gm_cell, run by hand on a patched copy).
